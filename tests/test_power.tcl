@@ -1,0 +1,124 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pa_power_test_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+source [file join $here .. meas power.tcl]
+
+# synthetic transient
+# Uneven steps, like ngspice's, with an output of the given amplitude per level and a constant supply current.
+proc write_levels {path frequency amplitudes current {second_harmonic 0.0}} {
+    set handle [open $path w]
+    puts $handle " time out idd"
+    set pi [expr {acos(-1.0)}]
+    set period [expr {1.0 / $frequency}]
+    set time 0.0
+    set level_length [expr {40 * $period}]
+    set stop [expr {[llength $amplitudes] * $level_length}]
+    set step_index 0
+    while {$time <= $stop} {
+        set level [expr {min(int($time / $level_length), [llength $amplitudes] - 1)}]
+        set amplitude [lindex $amplitudes $level]
+        set angle [expr {2.0 * $pi * $frequency * $time + 0.7}]
+        set out [expr {$amplitude * sin($angle) + $second_harmonic * sin(2.0 * $angle)}]
+        puts $handle [format "%.12e %.9e %.9e" $time $out $current]
+        set time [expr {$time + $period / (60.0 + 40.0 * ($step_index % 3))}]
+        incr step_index
+    }
+    close $handle
+}
+
+proc amplitude_for {dbm} { return [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}] }
+
+set frequency 2.45e9
+set data [file join [temporaryDirectory] power_levels.txt]
+# pin -20, 4, 6, 8 dBm; gain 20 dB with 0, 0.5, 1.5 and 2.5 dB of compression
+set pins {-20 4 6 8}
+set outs {0.0 23.5 24.5 25.5}
+set amplitudes {}
+foreach pin $pins out $outs {
+    if {$out == 0.0} { set out [expr {$pin + 20.0}] }
+    lappend amplitudes [amplitude_for $out]
+}
+write_levels $data $frequency $amplitudes 0.3 0.2
+
+test fundamental-known {a sine's amplitude comes back, with a second harmonic beside it} -body {
+    set rows [power::read_table $data {time out idd}]
+    set period [expr {1.0 / $frequency}]
+    set amplitude [power::fundamental $rows 1 $frequency [expr {15 * $period}] [expr {40 * $period}]]
+    expr {abs($amplitude / [lindex $amplitudes 0] - 1.0) < 0.002}
+} -result 1
+
+test dbm-known {one volt peak in 50 ohm is 10 dBm} -body {
+    format %.4f [power::dbm 1.0 50.0]
+} -result 10.0000
+
+test p1db-known {interpolated between the second and third levels} -body {
+    set levels {{-20 0.0} {4 23.5} {6 24.5} {8 25.5}}
+    lassign [power::p1db $levels] pin pout gain
+    format "%.3f %.3f %.3f" $pin $pout $gain
+} -result {5.000 24.000 20.000}
+
+test p1db-any-order {the levels may come in either order} -body {
+    set levels {{8 25.5} {6 24.5} {4 23.5} {-20 0.0}}
+    lassign [power::p1db $levels] pin pout
+    format "%.3f %.3f" $pin $pout
+} -result {5.000 24.000}
+
+test p1db-expansion {gain expansion is not compression} -body {
+    power::p1db {{-20 0.0} {4 24.5} {6 26.5} {8 28.5}}
+} -returnCodes error -match glob -result {*does not fall between*}
+
+test p1db-outside {a 1 dB point beyond the levels fails} -body {
+    power::p1db {{-20 0.0} {4 23.9} {6 25.8} {8 27.6}}
+} -returnCodes error -match glob -result {*does not fall between*}
+
+test settling-both-orders {the larger of the two windows' differences, whichever grew} -body {
+    set path [makeFile {} settle.txt]
+    set results {}
+    foreach pair {{1.0 1.01} {1.01 1.0}} {
+        set handle [open $path w]
+        puts $handle "time out idd"
+        set period [expr {1.0 / $frequency}]
+        for {set i 0} {$i <= 25 * 200} {incr i} {
+            set time [expr {$i * $period / 200.0}]
+            set amplitude [expr {$time < 15 * $period ? [lindex $pair 0] : [lindex $pair 1]}]
+            puts $handle [format "%.12e %.9e %.9e" $time [expr {$amplitude * cos(2.0 * acos(-1.0) * $frequency * $time)}] 0.2]
+        }
+        close $handle
+        set rows [power::read_table $path {time out idd}]
+        lappend results [format %.4f [power::settling_error $rows 1 2 $frequency 0.0 25]]
+    }
+    set results
+} -result {0.0099 0.0099}
+
+test analyse-known {gain, P1dB and PAE of a synthetic run} -body {
+    set result [power::analyse $data $pins $frequency 15 25 1.8 50.0]
+    # (251.2 mW - 3.16 mW) / (1.8 V * 0.3 A) = 45.93 %
+    list [format "%.2f %.2f %.2f" [dict get $result gain] [dict get $result pin_1db] [dict get $result pout_1db]] \
+        [expr {abs([dict get $result pae] - 45.93) < 0.1}]
+} -result {{20.00 5.00 24.00} 1}
+
+test missing-file {a missing file fails} -body {
+    power::read_table [file join [temporaryDirectory] none.txt] {time out idd}
+} -returnCodes error -match glob -result {no such data file*}
+
+test garbled-file {a garbled row fails} -body {
+    power::read_table [file join $here cases power_garbled.txt] {time out idd}
+} -returnCodes error -match glob -result {*garbled row*}
+
+test missing-column {a missing column fails} -body {
+    power::read_table $data {time out ivdd}
+} -returnCodes error -match glob -result {column ivdd missing*}
+
+test short-window {a window the data do not cover fails} -body {
+    set rows [power::read_table $data {time out idd}]
+    power::fundamental $rows 1 $frequency 1e-7 2e-7
+} -returnCodes error -match glob -result {data cover*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+if {$failed > 0} { exit 1 }
