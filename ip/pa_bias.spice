@@ -10,11 +10,11 @@ XMP2 pgate pgate vdd vdd sg13_hv_pmos w=90u l=2u ng=9 ; matches MP1
 * degeneration, rsil against rppd
 * The rsil share is set so the resistor's rising value cancels the mobility's
 * fall over temperature, which leaves the current flat within about 2%.
-XR1 nsrc nr1 vss rsil w=1u l=24u ; positive TC part
-XR2 nr1 nr2 vss rsil w=1u l=24u ; positive TC part
-XR3 nr2 nr3 vss rsil w=1u l=24u ; positive TC part
-XR4 nr3 nr4 vss rsil w=1u l=24u ; positive TC part
-XR5 nr4 vss vss rppd w=2u l=5u ; low TC part
+XR1 nsrc nr1 vss rsil w=1u l=23.4u ; positive TC part
+XR2 nr1 nr2 vss rsil w=1u l=23.4u ; positive TC part
+XR3 nr2 nr3 vss rsil w=1u l=23.4u ; positive TC part
+XR4 nr3 nr4 vss rsil w=1u l=23.4u ; positive TC part
+XR5 nr4 vss vss rppd w=2u l=4.9u ; low TC part
 
 * start-up
 XMS1 nstart vss vdd vdd sg13_hv_pmos w=0.5u l=20u ; weak pull-up, about 1 uA
@@ -23,16 +23,16 @@ XMS3 pgate nstart vss vss sg13_hv_nmos w=2u l=1u ; pulls pgate down while the co
 
 * distribution diode and unit outputs
 XMP3 ndist pgate vdd vdd sg13_hv_pmos w=90u l=2u ng=9 ; copy of the core current
-XMD ndist ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; large area for matching
-XMO1 ib1 ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; 100 uA unit, matches MD
-XMO2 ib2 ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; 100 uA unit, matches MD
-XMO3 ib3 ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; 100 uA unit, matches MD
-XMO4 ib4 ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; 100 uA unit, matches MD
+XMD ndist ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; Vov 0.25 V, area for matching
+XMO1 ib1 ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; 100 uA unit, matches MD
+XMO2 ib2 ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; 100 uA unit, matches MD
+XMO3 ib3 ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; 100 uA unit, matches MD
+XMO4 ib4 ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; 100 uA unit, matches MD
 
 * DAC reference diode
 * The DAC gates hang on their own diode so code steps do not kick the core.
-XMO5 pdac ndist vss vss sg13_hv_nmos w=60u l=6u ng=6 ; 100 uA into the DAC diode
-XMPD pdac pdac vdd vdd sg13_hv_pmos w=90u l=2u ng=9 ; DAC diode, 100 uA
+XMO5 pdac ndist vss vss sg13_hv_nmos w=96u l=3u ng=8 ; 100 uA into the DAC diode
+XMPD pdac pdac vdd vdd sg13_hv_pmos w=91.5u l=2u ng=9 ; DAC diode, 100 uA, trimmed for the DAC scale
 XCD pdac vdd cap_cmim w=20u l=20u ; holds pdac during code steps
 
 * driver DAC, gate switched
@@ -77,6 +77,7 @@ XSU7 ng7 th7 vdd vdd sg13_hv_pmos w=4u l=0.45u ; larger gate load
 * low state, so the code reads 0 and the replica stays off.
 XMDP npd_raw vss vdd vdd sg13_hv_pmos w=0.5u l=20u ; weak pull-up, about 1 uA
 XMDN npd_raw vddd vss vss sg13_hv_nmos w=2u l=1u ; wins from VDDD of 0.6 V up
+XMDC npd_raw vdd cap_cmim w=5u l=5u ; follows the VDD ramp
 XMIP1 npdb npd_raw vdd vdd sg13_hv_pmos w=1u l=0.45u ; buffer
 XMIN1 npdb npd_raw vss vss sg13_hv_nmos w=1u l=0.45u ; buffer
 XMIP2 npd npdb vdd vdd sg13_hv_pmos w=2u l=0.45u ; buffer
@@ -108,8 +109,14 @@ XMN2 nx2 inb vss vss sg13_hv_nmos w=4u l=0.45u ; beats MP2 at VDDD 1.08 V
 XMN3 nx2 pd vss vss sg13_hv_nmos w=4u l=0.45u ; forces the low state
 XMP1 nx1 nx2 vdd vdd sg13_hv_pmos w=0.5u l=1u ; weak cross-coupled load
 XMP2 nx2 nx1 vdd vdd sg13_hv_pmos w=0.5u l=1u ; weak cross-coupled load
-XMOP out nx1 vdd vdd sg13_hv_pmos w=2u l=0.45u ; output inverter
+XMOP out nx1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; output inverter
 XMON out nx1 vss vss sg13_hv_nmos w=1u l=0.45u ; output inverter
 XMBP outb out vdd vdd sg13_hv_pmos w=2u l=0.45u ; complement for the DAC switch
 XMBN outb out vss vss sg13_hv_nmos w=1u l=0.45u ; complement for the DAC switch
+
+* power-up steering
+* The caps pull nx1 up with VDD and nx2 down, so the latch powers up in
+* its low state before the detector is out of subthreshold.
+XC1 nx1 vdd cap_cmim w=5u l=5u ; 37 fF against the 1 fF latch nodes
+XC2 nx2 vss cap_cmim w=5u l=5u ; 37 fF against the 1 fF latch nodes
 .ends pa_bias_shift

@@ -1,13 +1,112 @@
 * pa_core: differential cascode class-AB core with bias mirror and trim DAC
 .subckt pa_core outp outn inp inn vg ib th0 th1 th2 th3 th4 th5 th6 th7 vdd vss
 
-* input pair
-XMINP drainp inp vss vss sg13_hv_nmos w=2400u l=0.45u ng=200 ; 25 mA idle per side at Vgs 0.89 V
-XMINN drainn inn vss vss sg13_hv_nmos w=2400u l=0.45u ng=200 ; 25 mA idle per side at Vgs 0.89 V
+* input and cascode units
+* Each side is 25 unit cells (input 96u, cascode 144u), never one wide device, because the
+* kit puts one fixed bulk resistance in every instance and a single wide device then loses
+* most of its drain power in it at 2.45 GHz.
 
-* cascodes
-XMCP outp cascode drainp vss sg13_hv_nmos w=3600u l=0.45u ng=300 ; 250 mA peak with 0.6 V stack
-XMCN outn cascode drainn vss sg13_hv_nmos w=3600u l=0.45u ng=300 ; 250 mA peak with 0.6 V stack
+XMINP1 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP1 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP2 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP2 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP3 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP3 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP4 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP4 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP5 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP5 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP6 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP6 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP7 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP7 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP8 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP8 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP9 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP9 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP10 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP10 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP11 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP11 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP12 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP12 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP13 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP13 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP14 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP14 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP15 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP15 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP16 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP16 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP17 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP17 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP18 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP18 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP19 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP19 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP20 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP20 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP21 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP21 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP22 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP22 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP23 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP23 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP24 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP24 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINP25 drainp inp vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCP25 outp cascode drainp vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+
+XMINN1 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN1 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN2 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN2 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN3 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN3 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN4 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN4 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN5 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN5 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN6 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN6 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN7 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN7 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN8 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN8 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN9 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN9 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN10 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN10 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN11 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN11 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN12 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN12 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN13 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN13 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN14 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN14 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN15 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN15 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN16 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN16 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN17 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN17 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN18 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN18 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN19 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN19 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN20 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN20 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN21 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN21 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN22 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN22 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN23 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN23 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN24 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN24 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
+XMINN25 drainn inn vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; unit cell input, 1 mA idle
+XMCN25 outn cascode drainn vss sg13_hv_nmos w=144u l=0.45u ng=12 ; unit cell cascode, 10 mA peak
 
 * cascode gate
 XRCAS vdd cascode vss rppd w=4u l=2u ; damps the gate decoupling loop
@@ -15,8 +114,10 @@ XCCAS1 cascode vss cap_cmim w=60u l=60u ; 5.4 pF, ground for the second harmonic
 XCCAS2 cascode vss cap_cmim w=60u l=60u ; 5.4 pF, ground for the second harmonic
 
 * bias diode
-XMDIODE diodemid vg vss vss sg13_hv_nmos w=192u l=0.45u ng=16 ; 1/25 of both input devices
-XMDCAS vg cascode diodemid vss sg13_hv_nmos w=288u l=0.45u ng=24 ; 1/25 of both cascodes, holds the diode drain at the input drain voltage
+XMDIODE1 diodemid vg vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; two input units, 1/25 of the core
+XMDIODE2 diodemid vg vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; two input units, 1/25 of the core
+XMDCAS1 vg cascode diodemid vss sg13_hv_nmos w=144u l=0.45u ng=12 ; two cascode units, matches the input drain voltage
+XMDCAS2 vg cascode diodemid vss sg13_hv_nmos w=144u l=0.45u ng=12 ; two cascode units, matches the input drain voltage
 
 * gate bias decoupling
 XCVG1 vg vss cap_cmim w=60u l=60u ; 5.4 pF unit

@@ -1,0 +1,34 @@
+* PSCT power amplifier, analog top level
+* Decks include this file and ip/pa_coils.spice; the blocks come from their own files.
+
+.subckt pa_top rfin rfout vdd vss vddd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_en cmp_clk
++ cmp_out iref
+
+* RF chain
+XBALUN rfin dinp dinn vbd vss pa_balun
+XDRIVER doutp doutn dinp dinn vbd vdd vss pa_driver
+XSTAGE doutp doutn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss pa_interstage
+XCORE1 o1p o1n g1p g1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE2 o2p o2n g2p g2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE3 o3p o3n g3p g3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE4 o4p o4n g4p g4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
+
+* bias and trim
+XBIAS ib1 ib2 ib3 ib4 vbd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 sense_en
++ th0 th1 th2 th3 th4 th5 th6 th7 sense_enh vdd vddd vss pa_bias
+XREPLICA vg1 iref sense_enh vrep iref vdd vss pa_replica
+XCOMPARATOR iref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
+
+* supply decoupling
+* Eight units of 37 pF on VDD beside the cores, so the cores' second-harmonic current closes on the die.
+XDEC1 vdd vss cap_cmim w=157u l=157u
+XDEC2 vdd vss cap_cmim w=157u l=157u
+XDEC3 vdd vss cap_cmim w=157u l=157u
+XDEC4 vdd vss cap_cmim w=157u l=157u
+XDEC5 vdd vss cap_cmim w=157u l=157u
+XDEC6 vdd vss cap_cmim w=157u l=157u
+XDEC7 vdd vss cap_cmim w=157u l=157u
+XDEC8 vdd vss cap_cmim w=157u l=157u
+XDECD vddd vss cap_cmim w=50u l=50u
+.ends pa_top
