@@ -24,7 +24,7 @@ Lip inp vbd {lin}
 Lin inn vbd {lin}
 
 * output tank and load
-Lop vdd tp {lhalf}
+Lop tp vdd {lhalf}
 Rlp tp outp {rloss}
 Lon vdd tn {lhalf}
 Rln tn outn {rloss}

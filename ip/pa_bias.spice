@@ -116,7 +116,9 @@ XMBN outb out vss vss sg13_hv_nmos w=1u l=0.45u ; complement for the DAC switch
 
 * power-up steering
 * The caps pull nx1 up with VDD and nx2 down, so the latch powers up in
-* its low state before the detector is out of subthreshold.
+* its low state before the detector is out of subthreshold. XC3 keeps the
+* drain-to-well coupling of the ramp off the output.
 XC1 nx1 vdd cap_cmim w=5u l=5u ; 37 fF against the 1 fF latch nodes
 XC2 nx2 vss cap_cmim w=5u l=5u ; 37 fF against the 1 fF latch nodes
+XC3 out vss cap_cmim w=7u l=7u ; holds out against the well coupling of the ramp
 .ends pa_bias_shift

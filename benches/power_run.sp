@@ -1,0 +1,35 @@
+Stepped-drive power run at a fixed trim code
+
+.include $ROOT/ip/pa_top.spice
+.include $ROOT/ip/pa_coils.spice
+
+.param pin1=-20 pin2=2 pin3=4 pin4=6
+.param f0=2.45g period={1 / f0} level={40 * period}
+.param emf1={sqrt(8 * 50 * 1e-3 * pwr(10, pin1 / 10))} emf2={sqrt(8 * 50 * 1e-3 * pwr(10, pin2 / 10))}
+.param emf3={sqrt(8 * 50 * 1e-3 * pwr(10, pin3 / 10))} emf4={sqrt(8 * 50 * 1e-3 * pwr(10, pin4 / 10))}
+
+* trim code, set by the bench script
+.param bit7=0 bit6=1 bit5=0 bit4=0 bit3=1 bit2=1 bit1=1 bit0=0
+.include $ROOT/benches/die_mission.spice
+
+* four drive levels of 40 cycles each from a 50 ohm source
+Bdrive emf 0 V = pwl(time, 0, emf1, level, emf1, level + 10p, emf2, 2 * level, emf2, 2 * level + 10p, emf3,
++ 3 * level, emf3, 3 * level + 10p, emf4, 4 * level, emf4) * sin(2 * pi * f0 * time)
+Rsource emf rfin 50
+Rload rfout 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(rfout) i(Vsupply) v(icore)
+tran 4p 65.31n 0 4p
+let iq_corner_ma = 1e3 * v(icore)[0]
+echo "iq_corner_ma = $&iq_corner_ma"
+let out = v(rfout)
+let idd = -i(Vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt out idd
+.endc
+.end

@@ -1,0 +1,48 @@
+* replica_block: pa_replica on a core-like bias diode, tester current on iref
+.options method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+
+* core bias diode, 2.0 mA
+Ibias vdd vg 2m
+XMB vg vg 0 0 sg13_hv_nmos w=192u l=0.45u ng=19
+
+* tester reference, 4 mA sunk
+Iref iref 0 4m
+
+* sense enable high until 20 us, then low
+Ven sen 0 PWL(0 {vdd} 20u {vdd} 20.1u 0)
+Ren sen sense_enh 1k
+
+X1 vg iref sense_enh vrep vref vddr 0 pa_replica
+
+* same replica with its drain straight at VDD, as a core idles
+XMI1 ncas vg 0 0 sg13_hv_nmos w=384u l=0.45u ng=38
+XMI2 vdd vdd ncas 0 sg13_hv_nmos w=576u l=0.45u ng=58
+Vmi vdd vddi 0
+XMI3 vddi vdd vdd 0 sg13_hv_nmos w=1u l=0.45u
+
+.control
+set num_threads=1
+save vddr#branch vrep vref vg
+tran 20n 40u
+meas tran ion avg vddr#branch from=15u to=20u
+meas tran ioff avg vddr#branch from=35u to=40u
+meas tran vrep_on avg v(vrep) from=15u to=20u
+meas tran vref_on avg v(vref) from=15u to=20u
+meas tran vg_on avg v(vg) from=15u to=20u
+op
+let icore = -i(vdd) - 2m
+let irep_ma = -ion*1e3
+let irep_off_ua = -ioff*1e6
+let vrep = vrep_on
+let vref = vref_on
+let vg_v = vg_on
+echo "irep_ma = $&irep_ma"
+echo "vrep = $&vrep"
+echo "vref = $&vref"
+echo "vg_v = $&vg_v"
+echo "irep_off_ua = $&irep_off_ua"
+.endc
+.end

@@ -1,0 +1,14 @@
+* Supplies through bond wires, and the summed core current as a voltage (1 V per A) for measures
+
+Vsupply vsup 0 {vdd}
+Rsupply vsup vsupl 20m
+Lsupply vsupl vdd 0.5n
+Vlogic vlsup 0 {vddd}
+Rlogic vlsup vddd 1
+
+* core current probe
+* The cores' drain currents flow from VDD through the combiner's primary halves, whose loss resistors
+* carry them, so the probe reads those resistors.
+Bicore icore 0 V = (4 * v(vdd) - v(xtop.xout.xpsct.n1a) - v(xtop.xout.xpsct.n2a) - v(xtop.xout.xpsct.n3a)
++ - v(xtop.xout.xpsct.n4a) + v(xtop.xout.xpsct.n1b) - v(xtop.o1n) + v(xtop.xout.xpsct.n2b) - v(xtop.o2n)
++ + v(xtop.xout.xpsct.n3b) - v(xtop.o3n) + v(xtop.xout.xpsct.n4b) - v(xtop.o4n)) / psct_rh
