@@ -27,7 +27,7 @@ let code = 0
 let weight = 128
 foreach bit t7 t6 t5 t4 t3 t2 t1 t0
   meas tran bit_v find v($bit) at=2u
-  if bit_v > 0.5
+  if bit_v gt 0.5
     let code = code + weight
   end
   let weight = weight / 2
@@ -36,11 +36,11 @@ let target = 0.2
 let iq_error_pct = 100 * (iq_trimmed / target - 1)
 let iq_untrimmed_pct = 100 * (iq_untrimmed / target - 1)
 let code_margin_lsb = code
-if 255 - code < code_margin_lsb
+if 255 - code lt code_margin_lsb
   let code_margin_lsb = 255 - code
 end
-let done = done_v > 0.5
-let fail = fail_v > 0.5
+let done = done_v gt 0.5
+let fail = fail_v gt 0.5
 let iq_trimmed_ma = 1e3 * iq_trimmed
 let iq_untrimmed_ma = 1e3 * iq_untrimmed
 let idd_ma = 1e3 * idd

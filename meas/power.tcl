@@ -203,8 +203,34 @@ proc power::main {arguments} {
     }
 }
 
+# transducer gain of one window: output power in the load over the source's available power
+proc power::gain {path frequency start cycles load source} {
+    set rows [power::read_table $path {time out emf}]
+    set stop [expr {$start + $cycles / $frequency}]
+    set output [power::fundamental $rows 1 $frequency $start $stop]
+    set drive [power::fundamental $rows 2 $frequency $start $stop]
+    return [expr {[power::dbm $output $load] - [power::dbm $drive [expr {4.0 * $source}]]}]
+}
+
+proc power::gain_main {arguments} {
+    set options [dict create -cycles 25 -load 50.0 -source 50.0]
+    foreach {name value} $arguments { dict set options $name $value }
+    foreach name {-data -frequency -start} {
+        if {![dict exists $options $name]} { error "missing option $name" }
+    }
+    set gain [power::gain [dict get $options -data] [dict get $options -frequency] [dict get $options -start] \
+        [dict get $options -cycles] [dict get $options -load] [dict get $options -source]]
+    puts [format "gain_db = %.3f" $gain]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {power::main $argv} message]} {
+    if {[lindex $argv 0] eq "gain"} {
+        set command power::gain_main
+        set argv [lrange $argv 1 end]
+    } else {
+        set command power::main
+    }
+    if {[catch {$command $argv} message]} {
         puts stderr "power: $message"
         exit 1
     }

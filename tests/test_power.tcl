@@ -101,6 +101,34 @@ test analyse-known {gain, P1dB and PAE of a synthetic run} -body {
         [expr {abs([dict get $result pae] - 45.93) < 0.1}]
 } -result {{20.00 5.00 24.00} 1}
 
+test gain-known {transducer gain: 0.5 V peak in 50 ohm from a 0.1 V source EMF behind 50 ohm is 20 dB} -body {
+    set path [makeFile {} gain.txt]
+    set handle [open $path w]
+    puts $handle "time out emf"
+    set period [expr {1.0 / $frequency}]
+    for {set i 0} {$i <= 40 * 150} {incr i} {
+        set time [expr {$i * $period / 150.0}]
+        set angle [expr {2.0 * acos(-1.0) * $frequency * $time}]
+        puts $handle [format "%.12e %.9e %.9e" $time [expr {-0.5 * sin($angle + 0.3)}] [expr {0.1 * sin($angle)}]]
+    }
+    close $handle
+    format %.3f [power::gain $path $frequency [expr {15 * $period}] 25 50.0 50.0]
+} -result 20.000
+
+test gain-swapped {output and drive swapped: 0.1 V in 50 ohm against 0.625 mW available is -7.96 dB} -body {
+    set path [makeFile {} swapped.txt]
+    set handle [open $path w]
+    puts $handle "time emf out"
+    set period [expr {1.0 / $frequency}]
+    for {set i 0} {$i <= 40 * 150} {incr i} {
+        set time [expr {$i * $period / 150.0}]
+        set angle [expr {2.0 * acos(-1.0) * $frequency * $time}]
+        puts $handle [format "%.12e %.9e %.9e" $time [expr {-0.5 * sin($angle + 0.3)}] [expr {0.1 * sin($angle)}]]
+    }
+    close $handle
+    format %.3f [power::gain $path $frequency [expr {15 * $period}] 25 50.0 50.0]
+} -result -7.959
+
 test missing-file {a missing file fails} -body {
     power::read_table [file join [temporaryDirectory] none.txt] {time out idd}
 } -returnCodes error -match glob -result {no such data file*}

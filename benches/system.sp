@@ -1,0 +1,51 @@
+Whole circuit with its trim logic: the die trims itself, then amplifies a small signal at 2.45 GHz
+
+.include $ROOT/ip/pa_top.spice
+.include $ROOT/ip/pa_coils.spice
+
+.include $ROOT/benches/die_search.spice
+
+* RF drive from 50 ohm, -20 dBm available, starting once the search is over
+Vrf emf 0 SIN(0 63.2456m 2.45g 2u)
+Rsource emf rfin 50
+Rload rfout 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(Vsupply) v(icore) v(rfout) v(emf) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen)
+tran 1n 2.016327u 0 1n
+let isupply = -i(Vsupply)
+meas tran iq_untrimmed avg v(icore) from=150n to=190n
+meas tran iq_trimmed avg v(icore) from=1.9u to=2u
+meas tran idd avg isupply from=1.9u to=2u
+meas tran done_v find v(adone) at=2u
+meas tran fail_v find v(afail) at=2u
+let code = 0
+let weight = 128
+foreach bit t7 t6 t5 t4 t3 t2 t1 t0
+  meas tran bit_v find v($bit) at=2u
+  if bit_v gt 0.5
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+let done = done_v gt 0.5
+let fail = fail_v gt 0.5
+let iq_untrimmed_ma = 1e3 * iq_untrimmed
+let iq_trimmed_ma = 1e3 * iq_trimmed
+let idd_ma = 1e3 * idd
+echo "code = $&code"
+echo "done = $&done"
+echo "fail = $&fail"
+echo "iq_untrimmed_ma = $&iq_untrimmed_ma"
+echo "iq_trimmed_ma = $&iq_trimmed_ma"
+echo "idd_ma = $&idd_ma"
+let out = v(rfout)
+let emf = v(emf)
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt out emf
+.endc
+.end
