@@ -4,7 +4,7 @@ Combiner analysis: load seen by each core and the combiner efficiency, all four 
 
 * Each core is an AC current source with its drain capacitance beside it, so the load printed is the one
 * the core's devices see. The drain capacitance is the core bench's figure at idle.
-.param cdrain=0.9p
+.param cdrain=1.74p
 
 Vsupply vdd 0 {vdd}
 XOUT p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout 0 pa_output

@@ -11,13 +11,13 @@ XTOP rfin rfout vdd 0 vddd t7 t6 t5 t4 t3 t2 t1 t0 sen cclk cmpout iref pa_top
 * trim logic in Icarus behind bridges
 * Tester signals reach the logic through an input bridge; the logic drives the die's pins at VDDD with
 * 200 ps edges through 100 ohm.
-Vreset rstv 0 PWL(0 0 50n 0 50.2n {vddd})
-Vstart startv 0 PWL(0 0 200n 0 200.2n {vddd} 300n {vddd} 300.2n 0)
+Vreset rstv 0 PWL(0 0 20n 0 20.2n {vddd})
+Vstart startv 0 PWL(0 0 40n 0 40.2n {vddd} 100n {vddd} 100.2n 0)
 Vsearch searchv 0 {vddd}
 Rcmpload cmpout 0 1meg
 .model tester_in adc_bridge in_low=0.45 in_high=0.65
 Ain [rstv startv searchv cmpout] [drst dstart dsearch dcmp] tester_in
-.model trim_clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+.model trim_clock d_osc cntl_array=[-1 1] freq_array=[100meg 100meg]
 Aclock 0 dclk trim_clock
 .model low_bit d_pulldown
 Atrimin0 dti0 low_bit

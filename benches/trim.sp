@@ -14,19 +14,22 @@ Rload rfout 0 50
 .control
 set num_threads=1
 save i(Vsupply) v(icore) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen)
-tran 1n 2u
+tran 1n 0.7u
 let icore = v(icore)
 let isupply = -i(Vsupply)
-meas tran iq_untrimmed avg icore from=150n to=190n
-meas tran iq_trimmed avg icore from=1.9u to=2u
-meas tran idd avg isupply from=1.9u to=2u
-meas tran done_v find v(adone) at=2u
-meas tran fail_v find v(afail) at=2u
-meas tran sen_v find v(sen) at=2u
+meas tran iq_untrimmed avg icore from=20n to=38n
+meas tran iq_trimmed avg icore from=0.65u to=0.7u
+meas tran idd avg isupply from=0.65u to=0.7u
+meas tran done_v find v(adone) at=0.695u
+meas tran search_end when v(adone)=0.6 rise=1
+let search_us = 1e6 * search_end
+echo "search_us = $&search_us"
+meas tran fail_v find v(afail) at=0.695u
+meas tran sen_v find v(sen) at=0.695u
 let code = 0
 let weight = 128
 foreach bit t7 t6 t5 t4 t3 t2 t1 t0
-  meas tran bit_v find v($bit) at=2u
+  meas tran bit_v find v($bit) at=0.695u
   if bit_v gt 0.5
     let code = code + weight
   end

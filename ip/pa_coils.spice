@@ -124,21 +124,29 @@ KS12 LS1 LS2 -0.0075
 .ends pa_psct
 
 * Output network: the combiner with the primaries' tuning capacitors
-* cp tunes each primary, with the core's drain capacitance, to a real load at 2.45 GHz. About 18 ohm
-* differential per core and 78% combiner efficiency result (combiner bench).
+* Each drain has 4.1 pF of MIM to vss, which with the core's own 1.74 pF (differential) tunes its primary
+* to a real load at 2.45 GHz. They sit drain to ground rather than across the primary because the
+* primary's even-mode inductance (its halves in opposition) would otherwise resonate with the device
+* capacitance near the second harmonic and lift the drains' second-harmonic swing.
 .subckt pa_output p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout vss
 XPSCT p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout vss pa_psct
-XC1 p1p p1n cap_cmim w=43u l=43u
-XC2 p2p p2n cap_cmim w=43u l=43u
-XC3 p3p p3n cap_cmim w=43u l=43u
-XC4 p4p p4n cap_cmim w=43u l=43u
+XC1p p1p vss cap_cmim w=52u l=52u
+XC1n p1n vss cap_cmim w=52u l=52u
+XC2p p2p vss cap_cmim w=52u l=52u
+XC2n p2n vss cap_cmim w=52u l=52u
+XC3p p3p vss cap_cmim w=52u l=52u
+XC3n p3n vss cap_cmim w=52u l=52u
+XC4p p4p vss cap_cmim w=52u l=52u
+XC4n p4n vss cap_cmim w=52u l=52u
 .ends pa_output
 
 * Interstage transformers
-* One 1:1 transformer beside each core, their primaries in parallel on the driver's drains, so the driver
+* One transformer beside each core, their primaries in parallel on the driver's drains, so the driver
 * sees the four gate pairs in parallel. Each is a stacked pair of one-turn coils with k = 0.8. They sit a
 * core pitch apart, over three coil diameters, so their mutual coupling (below 0.005) is left out.
-.param ist_lp=1.6n ist_ls=1.6n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
+* The secondary alone tunes the core's gates (95 ohm and 4.3 pF differential at idle), and 3.2 pF across
+* the driver's drains tunes the primaries, so the driver sees about 21 ohm and the stage loses 2.1 dB.
+.param ist_lp=1.25n ist_ls=0.77n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
 .param ist_lph={ist_lp / (2 * (1 + ist_khalf))}
 .param ist_lsh={ist_ls / (2 * (1 + ist_khalf))}
 .param ist_rph={3.14159265 * ist_f * ist_lp / ist_q}
@@ -160,7 +168,6 @@ KPaSa LPa LSa ist_khs
 KPaSb LPa LSb ist_khs
 KPbSa LPb LSa ist_khs
 KPbSb LPb LSb ist_khs
-XCG gp gn cap_cmim w=20u l=20u
 .ends pa_stage_transformer
 
 .subckt pa_interstage dp dn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss
@@ -168,13 +175,15 @@ XT1 dp dn vdd g1p g1n vg1 vss pa_stage_transformer
 XT2 dp dn vdd g2p g2n vg2 vss pa_stage_transformer
 XT3 dp dn vdd g3p g3n vg3 vss pa_stage_transformer
 XT4 dp dn vdd g4p g4n vg4 vss pa_stage_transformer
-XCD dp dn cap_cmim w=30u l=30u
+XCD dp dn cap_cmim w=45u l=45u
 .ends pa_interstage
 
 * Input balun
 * A single-ended primary from rfin to vss and a centre-tapped secondary to the driver's gates, whose centre
-* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8.
-.param bal_lp=1.6n bal_ls=2.4n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
+* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The driver's gates (170 ohm and
+* 3.2 pF differential at idle) are tuned by the secondary alone and the primary by 2.6 pF of MIM, which
+* matches 50 ohm with 2.6 dB of loss.
+.param bal_lp=0.58n bal_ls=0.96n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
 .param bal_lsh={bal_ls / (2 * (1 + bal_khalf))}
 .param bal_rp={2 * 3.14159265 * bal_f * bal_lp / bal_q}
 .param bal_rsh={3.14159265 * bal_f * bal_ls / bal_q}
@@ -190,5 +199,5 @@ RSb nsb inn {bal_rsh}
 KS LSa LSb bal_khalf
 KPSa LP LSa bal_khs
 KPSb LP LSb bal_khs
-XCI inp inn cap_cmim w=20u l=20u
+XCP rfin vss cap_cmim w=40.8u l=40.8u
 .ends pa_balun

@@ -6,8 +6,8 @@
 `timescale 1ns / 1ps
 
 module pa_trim #(
-  parameter int          SETTLE_CYCLES = 16,
-  parameter int          DAC_CYCLES    = 4,
+  parameter int          SETTLE_CYCLES = 8,
+  parameter int          DAC_CYCLES    = 3,
   parameter logic [7:0]  NOMINAL_CODE  = 8'd78
 ) (
   input  logic       clk,
