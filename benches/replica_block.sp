@@ -19,23 +19,23 @@ X1 vg iref sense_enh vrep vref vddr 0 pa_replica
 
 * same replica with its drain straight at VDD, as a core idles
 XMI1 ncas vg 0 0 sg13_hv_nmos w=384u l=0.45u ng=38
-XMI2 vdd vdd ncas 0 sg13_hv_nmos w=576u l=0.45u ng=58
-Vmi vdd vddi 0
-XMI3 vddi vdd vdd 0 sg13_hv_nmos w=1u l=0.45u
+XMI2 ndi vdd ncas 0 sg13_hv_nmos w=576u l=0.45u ng=58
+Vmi vdd ndi 0
 
 .control
 set num_threads=1
-save vddr#branch vrep vref vg
+save vddr#branch vmi#branch vrep vref vg
 tran 20n 40u
 meas tran ion avg vddr#branch from=15u to=20u
 meas tran ioff avg vddr#branch from=35u to=40u
 meas tran vrep_on avg v(vrep) from=15u to=20u
 meas tran vref_on avg v(vref) from=15u to=20u
 meas tran vg_on avg v(vg) from=15u to=20u
-op
-let icore = -i(vdd) - 2m
-let irep_ma = -ion*1e3
-let irep_off_ua = -ioff*1e6
+meas tran iideal avg vmi#branch from=15u to=20u
+* the reference resistor shares the cell's VDD, so the 4 mA is taken off
+let irep_ma = (-ion - 4m)*1e3
+let irep_off_ua = (-ioff - 4m)*1e6
+let irep_drain_error_pct = 100*((-ion - 4m)/iideal - 1)
 let vrep = vrep_on
 let vref = vref_on
 let vg_v = vg_on
@@ -44,5 +44,6 @@ echo "vrep = $&vrep"
 echo "vref = $&vref"
 echo "vg_v = $&vg_v"
 echo "irep_off_ua = $&irep_off_ua"
+echo "irep_drain_error_pct = $&irep_drain_error_pct"
 .endc
 .end

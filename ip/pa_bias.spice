@@ -8,8 +8,10 @@ XMP1 ngate pgate vdd vdd sg13_hv_pmos w=90u l=2u ng=9 ; 100 uA at Vov 0.4 V
 XMP2 pgate pgate vdd vdd sg13_hv_pmos w=90u l=2u ng=9 ; matches MP1
 
 * degeneration, rsil against rppd
-* The rsil share is set so the resistor's rising value cancels the mobility's
-* fall over temperature, which leaves the current flat within about 2%.
+* About half the resistance is rsil. Its rise over temperature cancels the
+* mobility's fall and leaves the current flat within 2% from -40 to 85 C.
+* A larger rsil share overcompensates, because these devices sit near
+* moderate inversion where the current follows mobility only in part.
 XR1 nsrc nr1 vss rsil w=1u l=23.4u ; positive TC part
 XR2 nr1 nr2 vss rsil w=1u l=23.4u ; positive TC part
 XR3 nr2 nr3 vss rsil w=1u l=23.4u ; positive TC part
@@ -76,7 +78,7 @@ XSU7 ng7 th7 vdd vdd sg13_hv_pmos w=4u l=0.45u ; larger gate load
 * With VDDD at 0, npd_raw is pulled to VDD and every shifter is forced to its
 * low state, so the code reads 0 and the replica stays off.
 XMDP npd_raw vss vdd vdd sg13_hv_pmos w=0.5u l=20u ; weak pull-up, about 1 uA
-XMDN npd_raw vddd vss vss sg13_hv_nmos w=2u l=1u ; wins from VDDD of 0.6 V up
+XMDN npd_raw vddd vss vss sg13_hv_nmos w=2u l=1u ; overrides MDP once VDDD is up
 XMDC npd_raw vdd cap_cmim w=5u l=5u ; follows the VDD ramp
 XMIP1 npdb npd_raw vdd vdd sg13_hv_pmos w=1u l=0.45u ; buffer
 XMIN1 npdb npd_raw vss vss sg13_hv_nmos w=1u l=0.45u ; buffer

@@ -62,62 +62,62 @@ LS2 mid ns2 {psct_lsh}
 RS2 ns2 vss {psct_rsh}
 
 * halves of one primary
-K1ab L1a L1b psct_khalf
-K2ab L2a L2b psct_khalf
-K3ab L3a L3b psct_khalf
-K4ab L4a L4b psct_khalf
+K1ab L1a L1b {psct_khalf}
+K2ab L2a L2b {psct_khalf}
+K3ab L3a L3b {psct_khalf}
+K4ab L4a L4b {psct_khalf}
 
 * primaries to their own half of the secondary
-K1aS L1a LS1 psct_khs
-K1bS L1b LS1 psct_khs
-K2aS L2a LS1 psct_khs
-K2bS L2b LS1 psct_khs
-K3aS L3a LS2 psct_khs
-K3bS L3b LS2 psct_khs
-K4aS L4a LS2 psct_khs
-K4bS L4b LS2 psct_khs
+K1aS L1a LS1 {psct_khs}
+K1bS L1b LS1 {psct_khs}
+K2aS L2a LS1 {psct_khs}
+K2bS L2b LS1 {psct_khs}
+K3aS L3a LS2 {psct_khs}
+K3bS L3b LS2 {psct_khs}
+K4aS L4a LS2 {psct_khs}
+K4bS L4b LS2 {psct_khs}
 
 * interleaved pairs
-K12aa L1a L2a psct_khh
-K12ab L1a L2b psct_khh
-K12ba L1b L2a psct_khh
-K12bb L1b L2b psct_khh
-K34aa L3a L4a psct_khh
-K34ab L3a L4b psct_khh
-K34ba L3b L4a psct_khh
-K34bb L3b L4b psct_khh
+K12aa L1a L2a {psct_khh}
+K12ab L1a L2b {psct_khh}
+K12ba L1b L2a {psct_khh}
+K12bb L1b L2b {psct_khh}
+K34aa L3a L4a {psct_khh}
+K34ab L3a L4b {psct_khh}
+K34ba L3b L4a {psct_khh}
+K34bb L3b L4b {psct_khh}
 
 * across the halves, one pitch
-K23aa L2a L3a psct_kx1
-K23ab L2a L3b psct_kx1
-K23ba L2b L3a psct_kx1
-K23bb L2b L3b psct_kx1
+K23aa L2a L3a {psct_kx1}
+K23ab L2a L3b {psct_kx1}
+K23ba L2b L3a {psct_kx1}
+K23bb L2b L3b {psct_kx1}
 
 * across the halves, two pitches
-K13aa L1a L3a psct_kx2
-K13ab L1a L3b psct_kx2
-K13ba L1b L3a psct_kx2
-K13bb L1b L3b psct_kx2
-K24aa L2a L4a psct_kx2
-K24ab L2a L4b psct_kx2
-K24ba L2b L4a psct_kx2
-K24bb L2b L4b psct_kx2
+K13aa L1a L3a {psct_kx2}
+K13ab L1a L3b {psct_kx2}
+K13ba L1b L3a {psct_kx2}
+K13bb L1b L3b {psct_kx2}
+K24aa L2a L4a {psct_kx2}
+K24ab L2a L4b {psct_kx2}
+K24ba L2b L4a {psct_kx2}
+K24bb L2b L4b {psct_kx2}
 
 * across the halves, three pitches
-K14aa L1a L4a psct_kx3
-K14ab L1a L4b psct_kx3
-K14ba L1b L4a psct_kx3
-K14bb L1b L4b psct_kx3
+K14aa L1a L4a {psct_kx3}
+K14ab L1a L4b {psct_kx3}
+K14ba L1b L4a {psct_kx3}
+K14bb L1b L4b {psct_kx3}
 
 * primaries to the far half of the secondary, 1.5 and 2.5 pitches
-K2aS2 L2a LS2 psct_kfar1
-K2bS2 L2b LS2 psct_kfar1
-K3aS1 L3a LS1 psct_kfar1
-K3bS1 L3b LS1 psct_kfar1
-K1aS2 L1a LS2 psct_kfar2
-K1bS2 L1b LS2 psct_kfar2
-K4aS1 L4a LS1 psct_kfar2
-K4bS1 L4b LS1 psct_kfar2
+K2aS2 L2a LS2 {psct_kfar1}
+K2bS2 L2b LS2 {psct_kfar1}
+K3aS1 L3a LS1 {psct_kfar1}
+K3bS1 L3b LS1 {psct_kfar1}
+K1aS2 L1a LS2 {psct_kfar2}
+K1bS2 L1b LS2 {psct_kfar2}
+K4aS1 L4a LS1 {psct_kfar2}
+K4bS1 L4b LS1 {psct_kfar2}
 
 * halves of the secondary, two pitches
 KS12 LS1 LS2 -0.0075
@@ -162,12 +162,12 @@ LSa gp nsa {ist_lsh}
 RSa nsa vg {ist_rsh}
 LSb vg nsb {ist_lsh}
 RSb nsb gn {ist_rsh}
-KP LPa LPb ist_khalf
-KS LSa LSb ist_khalf
-KPaSa LPa LSa ist_khs
-KPaSb LPa LSb ist_khs
-KPbSa LPb LSa ist_khs
-KPbSb LPb LSb ist_khs
+KP LPa LPb {ist_khalf}
+KS LSa LSb {ist_khalf}
+KPaSa LPa LSa {ist_khs}
+KPaSb LPa LSb {ist_khs}
+KPbSa LPb LSa {ist_khs}
+KPbSb LPb LSb {ist_khs}
 .ends pa_stage_transformer
 
 .subckt pa_interstage dp dn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss
@@ -196,8 +196,8 @@ LSa inp nsa {bal_lsh}
 RSa nsa vbd {bal_rsh}
 LSb vbd nsb {bal_lsh}
 RSb nsb inn {bal_rsh}
-KS LSa LSb bal_khalf
-KPSa LP LSa bal_khs
-KPSb LP LSb bal_khs
+KS LSa LSb {bal_khalf}
+KPSa LP LSa {bal_khs}
+KPSb LP LSb {bal_khs}
 XCP rfin vss cap_cmim w=40.8u l=40.8u
 .ends pa_balun
