@@ -84,7 +84,7 @@ that now covers it. A case whose covering part is not built yet says so, and sta
        whose search runs at the RF time step would take 4.7 million steps.
      - moderate
      - The budget counts the faults and aims them at the shortest bench that they move; the system deck
-       runs its search with the RF off on a 50 MHz trim clock; each command bench records its CPU time.
+       runs its search with the RF off on a 100 MHz trim clock; each command bench records its CPU time.
      - CPU and wall times in the README.
    * - 10
      - Cores 1 and 2 moving in antiphase cancel their flux in S1, so the 50 ohm load no longer damps them;

@@ -1,0 +1,99 @@
+Design notes
+============
+
+Each note below is a failure met while building the first circuit: what failed, why, and what we changed.
+Figures are from the schematic at tt unless a note says otherwise.
+
+Wide devices lose their drain power in the kit's per-instance resistance
+------------------------------------------------------------------------
+
+The first core used one 4800 um input device a side and reached less than half its expected output power.
+The kit's hv MOS model adds a gate and bulk resistance of fixed value to every instance, whatever its
+width, so a single wide device loses much of its 2.45 GHz drain current in that resistance. Every RF device
+is now a row of unit cells (core input 96 um with 8 fingers, cascode 144 um with 12 fingers, driver input
+50 um with 5 fingers), repeated as separate instances. The bias diodes and the replica use the same cells,
+so they still track the core.
+
+Core 1 dB point too low at the first size
+-----------------------------------------
+
+With 25 cells a side the core compressed at 18.7 dBm into its 16 ohm load, far below the 24 dBm that the
+four cores together must deliver with margin for the combiner's 1.1 dB. The cell count was doubled to 50 a
+side, which put the core's own 1 dB point at 23.2 dBm. The replica was rebuilt from 8 of the same cells,
+so its ratio to the core stayed near 1:12.5.
+
+Driver gain against its 1 dB point
+----------------------------------
+
+A driver large enough for a 21 dBm 1 dB point into the interstage presents about 3 pF of differential input
+capacitance, which the input balun must resonate, and the gain of the chain drops as the driver grows.
+We settled on 3500 um a side with a 4000 um cascode at 35 mA idle: 12.9 dB of gain and a 21.0 dBm 1 dB
+point into 20 ohm. At ss_hot the driver still compresses below 15 dBm, and its drain swing leaves less than
+0.6 V across the input device (pending for the corner work).
+
+Coil dot convention in the first block benches
+----------------------------------------------
+
+The first interstage and balun benches gave a gain several dB below the hand estimate. The coupling
+statements had one winding's dot reversed, so the secondaries' halves subtracted. The coupling factors in
+``ip/pa_coils.spice`` now come from one geometry with the signs written out, and the minimum insertion loss
+and the least eigenvalue of the coupling matrix are tested in ``tests/test_psct.py``.
+
+Coupling factors given as parameters
+------------------------------------
+
+A coupling line written as ``K1 L1 L2 bal_khs`` stops ngspice with ``unknown parameter``. A mutual
+inductance takes a parameter only in braces, so every coupling is written ``{name}``.
+
+Bias temperature compensation overshoots with an rsil-rich resistor
+-------------------------------------------------------------------
+
+The constant-gm reference with its resistor all in rsil overcompensated. Its devices sit near moderate
+inversion, where the current follows the mobility only in part, so the resistor's positive coefficient
+outweighs the mobility's fall. About half of the resistance is now rsil and half rppd, which holds the unit
+current within 2% from -40 to 85 C at tt.
+
+Level shifters at power-up
+--------------------------
+
+With VDD ramping and VDDD still at 0, the cross-coupled level shifters came up in either state, so the code
+could rest at full scale with the replica on. A detector pulls every shifter to its low state while VDDD is
+absent, and small MIM capacitors steer each latch to its low state during the ramp before the detector is
+out of subthreshold. Bench ``startup`` holds VDDD at 0 and checks that the code reads 0.
+
+Comparator latch memory
+-----------------------
+
+The first comparator's NAND set-reset latch loaded the two StrongARM outputs unequally, depending on its
+state, and so favoured the previous decision by a few millivolts. Equal inverters now buffer both latch
+nodes before a NOR set-reset latch. The comparator's offset is still about 2.8 mV (one sigma, from Pelgrom
+coefficients), against a budget near 0.7 mV (pending for the mismatch work).
+
+Gate-switched DAC settles too slowly for the search
+---------------------------------------------------
+
+The first whole-circuit trim ended at code 248, with the summed core current 83% above its target. The core
+DAC switched each binary branch's gate between the shared mirror gate and VDD. Turning the large branches
+on pulled up to 16 pF of gate charge from the shared node, which recovers through the 100 uA reference
+diode with a time constant near 60 ns, so a code step needed 200 to 300 ns to settle to 0.1%. The search
+strobes about 110 ns after a bit changes and so decided on unsettled currents.
+
+The trim logic's output is zero at the operating point
+------------------------------------------------------
+
+ngspice computes the operating point before the logic's first evaluation, so every code bit starts at 0 and
+steps to the reset code when the transient begins. The untrimmed current is therefore measured only after
+the reset code has settled, and never at time zero.
+
+A dead logic simulation is only a warning
+-----------------------------------------
+
+When the Icarus image for ``d_cosim`` is missing, ngspice prints a warning and runs on with the logic's
+outputs at 0, which looks like a die that trims to code 0. The trim and system benches now measure the time
+at which done rises, so a run in which the logic never ran has no figure and fails.
+
+Control-language traps
+----------------------
+
+In the ngspice control language ``>`` inside ``let`` or ``if`` is an output redirection, so comparisons use
+``gt`` and ``lt``. A ``meas ... at=`` exactly at the stop time fails, so point measures sit 5 ns before it.
