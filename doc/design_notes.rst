@@ -97,3 +97,15 @@ Control-language traps
 
 In the ngspice control language ``>`` inside ``let`` or ``if`` is an output redirection, so comparisons use
 ``gt`` and ``lt``. A ``meas ... at=`` exactly at the stop time fails, so point measures sit 5 ns before it.
+
+Current-steering DAC
+--------------------
+
+Every branch gate of the core DAC now stays on the shared mirror gate, and each branch drain is steered by
+a PMOS pair either into VG or into a dump of four bias-diode cells that tracks VG. Three steps were needed.
+NMOS steering switches could not carry 1.28 mA with their sources near 0.84 V, so the switches are PMOS.
+With their bulk tied to the source they ran in triode and the drains followed VG, which kicked the mirror
+gate through the gate-drain capacitance, so the bulk is at VDD and the fixed branch has an always-on switch.
+A plain inverter drive left both switches off for a moment on a falling bit, so the drive is skewed to make
+before break. Bench ``core_dac_step`` gives 12 to 16 ns to 0.1% for the 0 to 128 and 128 to 64 steps at
+every corner, and 49.7 mA at code 78 at tt (schematic). The whole-circuit trim has not been rerun with it.
