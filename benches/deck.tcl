@@ -33,11 +33,35 @@ proc deck::header {{temperature {}}} {
     return $text
 }
 
-# body of a bench file without its title line, with $ROOT and the given parameter lines put in
-proc deck::body {path {replacements {}}} {
-    set lines [split [deck::read_file [file join $deck::project $path]] "\n"]
-    set text [join [lrange $lines 1 end] "\n"]
+# A project file that a deck includes is written inline, with $ROOT put in, because ngspice leaves $ROOT
+# in an included file as it stands (d_cosim then finds no logic). Relative paths are taken from the
+# including file's folder, as ngspice does.
+proc deck::inline {path text {depth 0}} {
+    if {$depth > 8} { error "includes nested too deep at $path" }
     set text [string map [list {$ROOT} $deck::project] $text]
+    set folder [file dirname $path]
+    set result {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^\s"]+)"?\s*$} $line all name]} {
+            set target [file normalize [file join $folder $name]]
+            if {[string first "$deck::project/" $target] == 0} {
+                if {![file exists $target]} { error "$path includes a missing file: $name" }
+                lappend result "* from [string range $target [string length $deck::project/] end]"
+                lappend result [deck::inline $target [deck::read_file $target] [expr {$depth + 1}]]
+                continue
+            }
+        }
+        lappend result $line
+    }
+    return [join $result "\n"]
+}
+
+# body of a bench file without its title line, with its project includes inlined and the given
+# parameter lines put in
+proc deck::body {path {replacements {}}} {
+    set full [file join $deck::project $path]
+    set lines [split [deck::read_file $full] "\n"]
+    set text [deck::inline $full [join [lrange $lines 1 end] "\n"]]
     foreach {pattern replacement} $replacements {
         if {![regsub -line $pattern $text $replacement text]} { error "no line matches $pattern in $path" }
     }

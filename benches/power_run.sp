@@ -13,8 +13,10 @@ Stepped-drive power run at a fixed trim code
 .include $ROOT/benches/die_mission.spice
 
 * four drive levels of 40 cycles each from a 50 ohm source
-Bdrive emf 0 V = pwl(time, 0, emf1, level, emf1, level + 10p, emf2, 2 * level, emf2, 2 * level + 10p, emf3,
-+ 3 * level, emf3, 3 * level + 10p, emf4, 4 * level, emf4) * sin(2 * pi * f0 * time)
+* The envelope is a source of its own, because a B source's pwl() takes only literal points.
+Venvelope envelope 0 PWL(0 {emf1} {level} {emf1} {level + 1e-11} {emf2} {2 * level} {emf2}
++ {2 * level + 1e-11} {emf3} {3 * level} {emf3} {3 * level + 1e-11} {emf4} {4 * level} {emf4})
+Bdrive emf 0 V = v(envelope) * sin(2 * pi * f0 * time)
 Rsource emf rfin 50
 Rload rfout 0 50
 

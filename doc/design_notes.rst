@@ -109,3 +109,63 @@ gate through the gate-drain capacitance, so the bulk is at VDD and the fixed bra
 A plain inverter drive left both switches off for a moment on a falling bit, so the drive is skewed to make
 before break. Bench ``core_dac_step`` gives 12 to 16 ns to 0.1% for the 0 to 128 and 128 to 64 steps at
 every corner, and 49.7 mA at code 78 at tt (schematic). The whole-circuit trim has not been rerun with it.
+
+Command benches lost ``$ROOT`` in included files
+------------------------------------------------
+
+The power and S-parameter benches gave no figure at any corner in the first whole run. Their script wrote
+the project's path over ``$ROOT`` in the bench file, but the trim deck that it includes,
+``benches/die_search.spice``, kept ``$ROOT`` as it stood, so ``d_cosim`` found no logic image and the 27 C
+search never finished. The S-parameter bench then ran until its 30-minute time-out, which was most of the
+run's wall time. ``benches/deck.tcl`` now writes every project file that a bench includes inline, with
+``$ROOT`` put in and relative paths taken from the including file, as ngspice takes them. Both benches
+now print their figures at tt and ff_cold (``signoff sim``, schematic).
+
+A B source's pwl() takes only literal points
+--------------------------------------------
+
+The stepped drive was written as ``pwl(time, ...)`` of parameter expressions inside a B source, which
+ngspice refuses ("only *literal* points are supported"). The envelope is now an independent PWL source,
+whose points may be expressions, and the B source multiplies it with the carrier.
+
+Drive levels that miss the 1 dB point
+-------------------------------------
+
+With fixed levels of 2, 4 and 6 dBm the power bench at tt found the 1 dB point below its first large level,
+and moving the three levels by their whole 4 dB span sent them back and forth: 2 dBm compressed by just
+over 1 dB when it followed the small-signal level and by 0.99 dB when it followed 0 dBm. The bench now
+starts at 0, 2 and 4 dBm and moves the levels one 2 dB step at a time, at most three times, so the old
+run's middle level stays inside the new one, and a move that undoes the one before ends the search. A
+1 dB point that is still not bracketed fails the bench.
+
+Repeated unit cells cost most of the CPU time
+---------------------------------------------
+
+The cores and the driver were about 1,000 repeated instances of their unit cells, and the system deck took
+8 CPU-minutes and one power run about 20. The kit's ``sg13_hv_nmos`` and ``sg13_hv_pmos`` pass ``m`` to
+the model's multiplier, which scales every current, charge and parasitic resistance as the repeated cells
+do, so each array is now one instance of the unit cell with ``m``. The system deck at tt still settles on
+code 79 with 200.0 mA in the cores, 256.0 mA from the supply and 20.29 dB of gain, as in the last whole
+run before the change (code 79, 200.0 mA, 256 mA, 20.3 dB), and takes 2.1 CPU-minutes. One four-level
+power run takes 2.7 (``signoff sim``, tt, schematic). Our own subcircuits are still repeated, never given
+``m``.
+
+Power levels that have not settled
+----------------------------------
+
+At ss_hot the power bench stops because the output and supply current of the first large level differ by
+0.55% between the first and last ten measured cycles, against 0.5% allowed. The supply's bond wire
+(0.5 nH) rings with the 296 pF of on-die decoupling near 0.4 GHz at a Q near 60, and each drive step
+excites it, so the mean current per cycle still moves through the measured window. The fix is a damped
+decoupling bank, a series rppd with a larger MIM array, and it is not built yet (``signoff/pending``).
+
+Sparse's pivot order at ss_cold
+-------------------------------
+
+At ss_cold every whole-circuit deck ran about eight times slower than at tt: 10 CPU-minutes for the trim
+search against 1.4. A 5 ns slice of the power deck took the same 1,259 time points and nearly the same
+Newton iterations at both corners, but Sparse 1.3 pivoted on the cold operating point with 43,910 fill-ins
+against 4,012 at tt, and factoring took 84 s against 1.6 s. KLU orders the matrix from its structure
+alone, with 7,280 fill-ins at every corner, so ``klu`` is now among the sign-off options. The two solvers'
+waveforms agree within 1e-7 of their swing, the trim search at ss_cold takes 1.25 CPU-minutes with the
+same figures, and KLU costs about 20% more at tt.

@@ -4,22 +4,8 @@
 * replica cells
 * Eight of the core's own cells against its 100, so each carries the same current at the same gate
 * voltage and the same per-instance parasitics.
-XMR1 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC1 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR2 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC2 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR3 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC3 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR4 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC4 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR5 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC5 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR6 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC6 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR7 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC7 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
-XMR8 ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; input cell as in pa_core
-XMC8 ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 ; cascode cell, gate at VDD as in the core
+XMR ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 m=8 ; 8 input cells as in pa_core
+XMC ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 m=8 ; gate at VDD as in the core
 
 * gate switch
 * The gate draws no DC current, so the series switch costs no accuracy.

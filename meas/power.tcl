@@ -150,9 +150,10 @@ proc power::interpolate {levels pin column} {
     error "input power $pin dBm lies outside the levels"
 }
 
-# whole analysis of one stepped-drive run
+# levels of one stepped-drive run
 # Each level runs settle cycles and then measure cycles; the supply current column is the total into the die.
-proc power::analyse {path pins frequency settle measure vdd load} {
+# Returns {pin pout current} per level and the worst settling error.
+proc power::levels {path pins frequency settle measure load} {
     set rows [power::read_table $path {time out idd}]
     set period [expr {1.0 / $frequency}]
     set levels {}
@@ -169,6 +170,30 @@ proc power::analyse {path pins frequency settle measure vdd load} {
         lappend levels [list $pin $pout $current]
         set start_of_level $stop
     }
+    return [list $levels $worst_settling]
+}
+
+# level shift
+# Decibels to move the large levels by so that the 1 dB point falls between two of them: 0 when it already
+# does, one level step down when the lowest is past 1 dB, and one step up when the highest is short of it.
+proc power::level_shift {levels} {
+    if {[llength $levels] < 3} { error "need a small-signal level and at least two large ones" }
+    set sorted [lsort -real -index 0 $levels]
+    lassign [lindex $sorted 0] small_in small_out
+    set gain [expr {$small_out - $small_in}]
+    lassign [lindex $sorted 1] low_in low_out
+    lassign [lindex $sorted 2] next_in
+    lassign [lindex $sorted end] high_in high_out
+    set step [expr {$next_in - $low_in}]
+    if {$step <= 0} { error "two large levels at the same power" }
+    if {$gain - ($low_out - $low_in) >= 1.0} { return [expr {-$step}] }
+    if {$gain - ($high_out - $high_in) < 1.0} { return $step }
+    return 0
+}
+
+# whole analysis of one stepped-drive run
+proc power::analyse {path pins frequency settle measure vdd load} {
+    lassign [power::levels $path $pins $frequency $settle $measure $load] levels worst_settling
     lassign [power::p1db $levels] pin_1db pout_1db gain
     set current_1db [power::interpolate $levels $pin_1db 2]
     set pae [expr {100.0 * (pow(10.0, $pout_1db / 10.0) - pow(10.0, $pin_1db / 10.0)) * 1e-3 / ($vdd * $current_1db)}]

@@ -75,6 +75,31 @@ test p1db-outside {a 1 dB point beyond the levels fails} -body {
     power::p1db {{-20 0.0} {4 23.9} {6 25.8} {8 27.6}}
 } -returnCodes error -match glob -result {*does not fall between*}
 
+test shift-bracketed {a 1 dB point between two large levels needs no shift} -body {
+    power::level_shift {{-20 0.0} {4 23.5} {6 24.5} {8 25.5}}
+} -result 0
+
+test shift-down {the lowest large level already 1.2 dB down: one 2 dB step down} -body {
+    power::level_shift {{-20 0.0} {4 22.8} {6 24.0} {8 25.0}}
+} -result -2
+
+test shift-up {the highest large level only 0.8 dB down: one 2 dB step up} -body {
+    power::level_shift {{-20 0.0} {4 23.9} {6 25.5} {8 27.2}}
+} -result 2
+
+test shift-any-order {the levels may come in either order} -body {
+    list [power::level_shift {{8 25.0} {6 24.0} {4 22.8} {-20 0.0}}] \
+         [power::level_shift {{8 27.2} {-20 0.0} {4 23.9} {6 25.5}}]
+} -result {-2 2}
+
+test shift-too-few {a run with one large level fails} -body {
+    power::level_shift {{-20 0.0} {4 23.5}}
+} -returnCodes error -match glob -result {need a small-signal level*}
+
+test shift-equal-levels {two large levels at one power fail} -body {
+    power::level_shift {{-20 0.0} {4 23.5} {4 23.5} {8 25.5}}
+} -returnCodes error -match glob -result {two large levels*}
+
 test settling-both-orders {the larger of the two windows' differences, whichever grew} -body {
     set path [makeFile {} settle.txt]
     set results {}

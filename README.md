@@ -33,24 +33,41 @@ estimated wire loads. The coils are lumped coupled inductors. Nothing is drawn y
 
 ## Results
 
-All figures come from the schematic. The run that made each is named beside it. Rows not met yet, and the
-parts not built yet, are listed in `signoff/pending`, which CI prints.
+All figures come from the schematic, through `signoff sim` of one bench at one corner on this revision.
+The benches that need a trimmed die (power and S-parameters) search at 27 C on their corner's process,
+passives and supply first, and then work at the corner's temperature with that code. Rows not met yet, and
+the parts not built yet, are listed in `signoff/pending`, which CI prints. The margin is the figure's
+distance from its limit, negative where the row is missed.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Gain at 2.45 GHz after the die's own trim, tt | 27.0 dB | at least 18 dB | bench system, tt, schematic |
-| Same, worst corner | 22.5 dB (ss_hot) | at least 18 dB | bench system, all corners, schematic |
-| Trim code found, tt | 248 (nominal 78) | | bench trim, tt, schematic |
-| Core current after trim, tt | +83% of target | within 5% | bench trim, tt, schematic (unmet) |
-| Quiescent supply current, tt | 451 mA | at most 310 mA | bench system, tt, schematic (unmet) |
-| Bias settled after the supply ramp | 0.92 us worst (ss_cold) | at most 10 us | bench startup, all corners, schematic |
-| Trim-logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | bench logic (Icarus) |
-| Least small-signal gain, code 78, tt | 20.0 dB | at least 18 dB | S-parameter deck at a fixed code, tt, schematic |
-| Least mu from 1 to 7.5 GHz, code 78, tt | 1.107 | above 1 | S-parameter deck at a fixed code, tt, schematic |
+| Row | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
+|---|---|---|---|---|---|---|
+| Gain at 2.45 GHz after the die's own trim (bench system) | 20.29 dB | 18.41 dB | 27.28 dB | 22.65 dB | at least 18 dB | 0.41 dB (ss_hot) |
+| Quiescent supply current (bench system) | 256.0 mA | 266.0 mA | 394.2 mA | 260.7 mA | at most 310 mA at tt | 54.0 mA (tt) |
+| Trim code found at the corner (bench trim) | 79 | 128 | 255, fail | 38 | | |
+| Core current before trim (bench trim) | -0.75% | -18.5% | -16.4% | +24.9% | printed | |
+| Core current after trim (bench trim) | +0.02% | +5.61% | +60.7% | +0.39% | within 5% | -55.7% (ss_cold, unmet) |
+| Codes left to either end (bench trim) | 79 | 127 | 0 | 38 | at least 1 | -1 (ss_cold, unmet) |
+| Least gain, 2.4 to 2.48 GHz (bench sparam) | 20.04 dB | 21.00 dB | 25.04 dB | 22.53 dB | at least 18 dB | 2.04 dB (tt) |
+| Gain ripple (bench sparam) | 0.28 dB | 0.20 dB | 0.76 dB | 0.33 dB | at most 1 dB | 0.24 dB (ss_cold) |
+| Least mu, 1 to 7.5 GHz (bench sparam) | 1.107 | 1.114 | 1.101 | 1.094 | above 1 | 0.094 (ff_cold) |
+| Output 1 dB point (bench power) | 21.33 dBm | 19.20 dBm | 21.96 dBm | 22.18 dBm | at least 24 dBm | -4.80 dB (ss_hot, unmet) |
+| PAE at the 1 dB point (bench power) | 14.8% | 10.5% | 16.7% | 15.7% | at least 20% | -9.5 points (ss_hot, unmet) |
+| Worst settling of a power level (bench power) | 0.79% | 0.55% | 0.55% | 0.37% | at most 0.5% | -0.29 points (tt, bench stops) |
+| Bias settled after the supply ramp (bench startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
 
-The trim ends near full scale because the core DAC settles too slowly for the search (see
-`doc/design_notes.rst`), so the die runs over-biased and its gain is high. The power and S-parameter
-benches gave no value in the last whole run (see `signoff/pending`).
+The 27 C search of the power and S-parameter benches settles on code 79 at tt and 39 at ff_cold, as the
+trim bench does, but on code 192 on the ss process (262 mA in the cores at 27 C, +31%), so their ss_hot
+and ss_cold figures are those of an over-biased die. The gain and stability rows are met there for that
+reason, and hold no margin for a correct trim. The power bench printed its 1 dB point and PAE at tt, ss_hot
+and ss_cold before its settling check stopped it, so those rows have no value in a sign-off run.
+
+Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after trim lies between -6.21%
+and +5.31% of its target, with 3 samples outside 5%. The trim logic's testbench has 0 failures and 0
+unknown outputs after reset (bench logic, Icarus).
+
+The combiner analysis (bench combiner, tt) loads cores 1 and 4 with 19.41 ohm and cores 2 and 3 with
+18.15 ohm differential, for a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum insertion
+loss of 1.06 dB from equation 23 of the PSCT paper cited below.
 
 ## Use
 
@@ -66,7 +83,7 @@ judges every row of the specification at every corner. Its last line is the verd
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 `make unit` runs the tests of the project's own measurements: the PSCT's minimum insertion loss and least
-coupling eigenvalue (`meas/psct.py`), the DFT, settling and 1 dB point of the power bench
+coupling eigenvalue (`meas/psct.py`), the DFT, settling, level shift and 1 dB point of the power bench
 (`meas/power.tcl`), and the stability factor and gain of the S-parameter bench (`meas/sparam.tcl`).
 `make logic` runs the self-checking trim-logic testbench with its reset test.
 
@@ -74,9 +91,20 @@ coupling eigenvalue (`meas/psct.py`), the DFT, settling and 1 dB point of the po
 
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`.
 
-The last whole `signoff run signoff/pa.toml -j 5` took 37.5 minutes of wall time and 146 minutes of CPU
-time on 8 cores, and ended SIGNOFF FAIL before `signoff/pending` listed its failing rows. `.ci/run` has not
-yet been run whole on a clean clone with this pending list.
+CPU time of each bench on this revision, single-threaded ngspice with KLU (`signoff sim`, schematic):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim | 76 s | 75 s | 75 s | 87 s |
+| trim, 20 mismatch samples at tt | 27.8 min in all | | | |
+| system | 116 s | 114 s | 113 s | 131 s |
+| power (27 C search, then 1 to 3 four-level runs) | 206 s, 1 run | 334 s, 2 runs | 507 s, 3 runs | 239 s, 1 run |
+| sparam (27 C search, then S-parameters) | 105 s | 79 s | 79 s | 84 s |
+| startup | 16 s | | | |
+
+That is about 70 CPU-minutes for a whole run, against 184 in the last whole run before the arrays became
+one instance with `m` and the solver became KLU. That run took 42 minutes of wall time, most of it an
+S-parameter run that hung until its time-out.
 
 ## Documents
 
