@@ -102,9 +102,10 @@ CPU time of each bench on this revision, single-threaded ngspice with KLU (`sign
 | sparam (27 C search, then S-parameters) | 105 s | 79 s | 79 s | 84 s |
 | startup | 16 s | | | |
 
-That is about 70 CPU-minutes for a whole run, against 184 in the last whole run before the arrays became
-one instance with `m` and the solver became KLU. That run took 42 minutes of wall time, most of it an
-S-parameter run that hung until its time-out.
+`.ci/run` in a clean clone with an empty HOME, on 8 cores, took 9.6 minutes of wall time and 69
+CPU-minutes, and ended SIGNOFF OPEN with 9 of the 18 rows passed and every failing row on the pending
+list. The last whole run before the arrays became one instance with `m` and the solver became KLU took
+42 minutes and 184 CPU-minutes, most of it an S-parameter run that hung until its time-out.
 
 ## Documents
 
