@@ -118,8 +118,9 @@ the project's path over ``$ROOT`` in the bench file, but the trim deck that it i
 ``benches/die_search.spice``, kept ``$ROOT`` as it stood, so ``d_cosim`` found no logic image and the 27 C
 search never finished. The S-parameter bench then ran until its 30-minute time-out, which was most of the
 run's wall time. ``benches/deck.tcl`` now writes every project file that a bench includes inline, with
-``$ROOT`` put in and relative paths taken from the including file, as ngspice takes them. Both benches
-now print their figures at tt and ff_cold (``signoff sim``, schematic).
+``$ROOT`` put in and relative paths taken from the including file, as ngspice takes them. In the whole
+run that followed, the S-parameter bench gave its figures at every corner, and the power bench printed
+its figures at every corner but stopped on its settling check at tt, ss_hot and ss_cold (schematic).
 
 A B source's pwl() takes only literal points
 --------------------------------------------
