@@ -132,7 +132,7 @@ whose points may be expressions, and the B source multiplies it with the carrier
 Drive levels that miss the 1 dB point
 -------------------------------------
 
-With fixed levels of 2, 4 and 6 dBm the power bench at tt found the 1 dB point below its first large level,
+With fixed levels of 2, 4 and 6 dBm the power bench at tt (``signoff sim``, schematic) found the 1 dB point below its first large level,
 and moving the three levels by their whole 4 dB span sent them back and forth: 2 dBm compressed by just
 over 1 dB when it followed the small-signal level and by 0.99 dB when it followed 0 dBm. The bench now
 starts at 0, 2 and 4 dBm and moves the levels one 2 dB step at a time, at most three times, so the old
@@ -154,7 +154,7 @@ power run takes 2.7 (``signoff sim``, tt, schematic). Our own subcircuits are st
 Power levels that have not settled
 ----------------------------------
 
-At ss_hot the power bench stops because the output and supply current of the first large level differ by
+At ss_hot the power bench (``signoff sim``, schematic) stops because the output and supply current of the first large level differ by
 0.55% between the first and last ten measured cycles, against 0.5% allowed. The supply's bond wire
 (0.5 nH) rings with the 296 pF of on-die decoupling near 0.4 GHz at a Q near 60, and each drive step
 excites it, so the mean current per cycle still moves through the measured window. The fix is a damped
@@ -164,7 +164,7 @@ Sparse's pivot order at ss_cold
 -------------------------------
 
 At ss_cold every whole-circuit deck ran about eight times slower than at tt: 10 CPU-minutes for the trim
-search against 1.4. A 5 ns slice of the power deck took the same 1,259 time points and nearly the same
+search against 1.4. A 5 ns slice of the power deck (schematic, run by hand from the bench's own deck) took the same 1,259 time points and nearly the same
 Newton iterations at both corners, but Sparse 1.3 pivoted on the cold operating point with 43,910 fill-ins
 against 4,012 at tt, and factoring took 84 s against 1.6 s. KLU orders the matrix from its structure
 alone, with 7,280 fill-ins at every corner, so ``klu`` is now among the sign-off options. The two solvers'
