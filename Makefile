@@ -41,3 +41,10 @@ test: unit signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS_OUT ?= $(BUILD)/crossings
+
+.PHONY: crossings
+crossings: rtl
+	tclsh benches/crossings.tcl $(CROSSINGS_OUT)

@@ -1,0 +1,70 @@
+Ring-down of the odd modes between paired cores and of the common mode of one core, trim code 78
+
+.include $ROOT/ip/pa_top.spice
+.include $ROOT/ip/pa_coils.spice
+
+.param bit7=0 bit6=1 bit5=0 bit4=0 bit3=1 bit2=1 bit1=1 bit0=0
+.include $ROOT/benches/die_mission.spice
+
+* 50 ohm terminations, no drive
+Rsource rfin 0 50
+Rload rfout 0 50
+
+* kicks
+* Each kick is 0.5 pC (5 mA for 80 ps between 20 ps edges), small enough to stay linear. The sources
+* reach the cores' nets by their flattened names. A source across the two sides of a core injects no net
+* charge, so an antiphase kick starts no common mode. The kicks run in the order of the columns written
+* below, one every 12 ns from 2 ns, because meas/ringdown.tcl finds each kick from that order.
+.param first=2n spacing=12n width=80p edge=20p kick=5m
+.param kick1={first} kick2={first + spacing} kick3={first + 2 * spacing}
+.param kick4={first + 3 * spacing} kick5={first + 4 * spacing} kick6={first + 5 * spacing}
+
+* drains, core 1 against core 2
+Id1 xtop.o1n xtop.o1p PULSE(0 {kick} {kick1} {edge} {edge} {width})
+Id2 xtop.o2p xtop.o2n PULSE(0 {kick} {kick1} {edge} {edge} {width})
+
+* drains, core 3 against core 4
+Id3 xtop.o3n xtop.o3p PULSE(0 {kick} {kick2} {edge} {edge} {width})
+Id4 xtop.o4p xtop.o4n PULSE(0 {kick} {kick2} {edge} {edge} {width})
+
+* gates, core 1 against core 2
+Ig1 xtop.g1n xtop.g1p PULSE(0 {kick} {kick3} {edge} {edge} {width})
+Ig2 xtop.g2p xtop.g2n PULSE(0 {kick} {kick3} {edge} {edge} {width})
+
+* gates, core 3 against core 4
+Ig3 xtop.g3n xtop.g3p PULSE(0 {kick} {kick4} {edge} {edge} {width})
+Ig4 xtop.g4p xtop.g4n PULSE(0 {kick} {kick4} {edge} {edge} {width})
+
+* common mode of core 1, drains then gates
+Icdp 0 xtop.o1p PULSE(0 {kick} {kick5} {edge} {edge} {width})
+Icdn 0 xtop.o1n PULSE(0 {kick} {kick5} {edge} {edge} {width})
+Icgp 0 xtop.g1p PULSE(0 {kick} {kick6} {edge} {edge} {width})
+Icgn 0 xtop.g1n PULSE(0 {kick} {kick6} {edge} {edge} {width})
+
+.control
+set num_threads=1
+save i(Vsupply) xtop.o1p xtop.o1n xtop.o2p xtop.o2n xtop.o3p xtop.o3n xtop.o4p xtop.o4n
++ xtop.g1p xtop.g1n xtop.g2p xtop.g2n xtop.g3p xtop.g3n xtop.g4p xtop.g4n
+
+* The step is held at 5 ps throughout, because gear damps a slowly decaying mode at larger steps and
+* would hide it. The operating point holds the idle current to 0.01%, so the first kick needs no settling.
+tran 5p 74n 0 5p
+
+* idle point
+let isupply = -i(Vsupply)
+meas tran idle avg isupply from=0.5n to=1.9n
+let idle_ma = 1e3 * idle
+echo "idle_ma = $&idle_ma"
+
+* mode voltages, in the order of the kicks
+let drain12 = v(xtop.o1p) - v(xtop.o1n) - v(xtop.o2p) + v(xtop.o2n)
+let drain34 = v(xtop.o3p) - v(xtop.o3n) - v(xtop.o4p) + v(xtop.o4n)
+let gate12 = v(xtop.g1p) - v(xtop.g1n) - v(xtop.g2p) + v(xtop.g2n)
+let gate34 = v(xtop.g3p) - v(xtop.g3n) - v(xtop.g4p) + v(xtop.g4n)
+let drain1cm = v(xtop.o1p) + v(xtop.o1n)
+let gate1cm = v(xtop.g1p) + v(xtop.g1n)
+set wr_singlescale
+set wr_vecnames
+wrdata oddmode.txt drain12 drain34 gate12 gate34 drain1cm gate1cm
+.endc
+.end
