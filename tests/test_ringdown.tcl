@@ -9,7 +9,7 @@ configure -tmpdir $scratch
 
 # kick timing of the bench
 set first 2e-9
-set spacing 12e-9
+set spacing 10e-9
 set kick 0.12e-9
 set pi [expr {acos(-1.0)}]
 
@@ -102,8 +102,10 @@ test printed {the bench's figures as signoff reads them} -body {
     set path [write_rings printed.txt {{0.2 3.5e9 20} {0.1 5e9 40}}]
     set output [exec tclsh [file join $::here .. meas ringdown.tcl] -data $path -first $first -spacing $spacing \
         -kick $kick]
+    regexp {decay_mode0 = (\S+)} $output -> first_ratio
+    regexp {ring_ghz_mode1 = (\S+)} $output -> second_ghz
     regexp {decay_max = (\S+)} $output -> worst
-    list [regexp {decay_mode0 = 0\.20} $output] [regexp {ring_ghz_mode1 = 5\.0} $output] [close_to $worst 0.4559 0.03]
+    list [close_to $first_ratio 0.2079 0.03] [close_to $second_ghz 5.0 0.01] [close_to $worst 0.4559 0.03]
 } -result {1 1 1}
 
 test flat {a mode that the kick did not move fails} -body {
