@@ -44,7 +44,8 @@ clean:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS_OUT ?= $(BUILD)/crossings
+CROSSINGS_BENCHES ?=
 
 .PHONY: crossings
 crossings: rtl
-	tclsh benches/crossings.tcl $(CROSSINGS_OUT)
+	tclsh benches/crossings.tcl $(CROSSINGS_OUT) $(CROSSINGS_BENCHES)

@@ -14,6 +14,7 @@ set crossings {
     tt_cold     {--corner tt --at temp=-40}
 }
 set benches {trim startup sparam system oddmode}
+if {[llength $argv] > 1} { set benches [lrange $argv 1 end] }
 
 cd $project
 file mkdir $out
