@@ -24,7 +24,8 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-save v(rfout) i(Vsupply) v(icore)
+save v(rfout) i(Vsupply) v(icore) v(vdd) v(emf) xtop.dinp xtop.dinn xtop.doutp xtop.doutn xtop.g1p xtop.g1n
++ xtop.o1p xtop.o1n
 tran 4p 65.31n 0 4p
 let iq_corner_ma = 1e3 * v(icore)[0]
 echo "iq_corner_ma = $&iq_corner_ma"
@@ -32,6 +33,13 @@ let out = v(rfout)
 let idd = -i(Vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt out idd
+let vdie = v(vdd)
+wrdata power.txt out idd vdie
+let emf = v(emf)
+let driver_in = v(xtop.dinp) - v(xtop.dinn)
+let driver_out = v(xtop.doutp) - v(xtop.doutn)
+let core_in = v(xtop.g1p) - v(xtop.g1n)
+let core_out = v(xtop.o1p) - v(xtop.o1n)
+wrdata stages.txt emf driver_in driver_out core_in core_out out
 .endc
 .end

@@ -21,14 +21,38 @@ XREPLICA vg1 iref sense_enh vrep iref vdd vss pa_replica
 XCOMPARATOR iref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
 
 * supply decoupling
-* Eight units of 37 pF on VDD beside the cores, so the cores' second-harmonic current closes on the die.
+* Four units of 37 pF beside the cores close their second-harmonic current on the die. The bond wire
+* would ring with them and with the bank below near 0.3 GHz, so the bank's 900 pF sits behind 1 ohm,
+* which damps the ring to a Q near 2 and lets a drive step settle within a few cycles.
 XDEC1 vdd vss cap_cmim w=157u l=157u
 XDEC2 vdd vss cap_cmim w=157u l=157u
 XDEC3 vdd vss cap_cmim w=157u l=157u
 XDEC4 vdd vss cap_cmim w=157u l=157u
-XDEC5 vdd vss cap_cmim w=157u l=157u
-XDEC6 vdd vss cap_cmim w=157u l=157u
-XDEC7 vdd vss cap_cmim w=157u l=157u
-XDEC8 vdd vss cap_cmim w=157u l=157u
+
+* damped bank, twelve 75 pF units each behind 12 ohm
+XRDAMP1 vdd damp1 vss rppd w=40u l=1.85u
+XCDAMP1 damp1 vss cap_cmim w=224u l=224u
+XRDAMP2 vdd damp2 vss rppd w=40u l=1.85u
+XCDAMP2 damp2 vss cap_cmim w=224u l=224u
+XRDAMP3 vdd damp3 vss rppd w=40u l=1.85u
+XCDAMP3 damp3 vss cap_cmim w=224u l=224u
+XRDAMP4 vdd damp4 vss rppd w=40u l=1.85u
+XCDAMP4 damp4 vss cap_cmim w=224u l=224u
+XRDAMP5 vdd damp5 vss rppd w=40u l=1.85u
+XCDAMP5 damp5 vss cap_cmim w=224u l=224u
+XRDAMP6 vdd damp6 vss rppd w=40u l=1.85u
+XCDAMP6 damp6 vss cap_cmim w=224u l=224u
+XRDAMP7 vdd damp7 vss rppd w=40u l=1.85u
+XCDAMP7 damp7 vss cap_cmim w=224u l=224u
+XRDAMP8 vdd damp8 vss rppd w=40u l=1.85u
+XCDAMP8 damp8 vss cap_cmim w=224u l=224u
+XRDAMP9 vdd damp9 vss rppd w=40u l=1.85u
+XCDAMP9 damp9 vss cap_cmim w=224u l=224u
+XRDAMP10 vdd damp10 vss rppd w=40u l=1.85u
+XCDAMP10 damp10 vss cap_cmim w=224u l=224u
+XRDAMP11 vdd damp11 vss rppd w=40u l=1.85u
+XCDAMP11 damp11 vss cap_cmim w=224u l=224u
+XRDAMP12 vdd damp12 vss rppd w=40u l=1.85u
+XCDAMP12 damp12 vss cap_cmim w=224u l=224u
 XDECD vddd vss cap_cmim w=50u l=50u
 .ends pa_top

@@ -201,6 +201,113 @@ proc power::analyse {path pins frequency settle measure vdd load} {
                 current_1db $current_1db pae $pae settling $worst_settling]
 }
 
+# supply ring after a drive step
+# The die's supply voltage is averaged over each RF cycle, and each cycle's mean is compared with the mean
+# of the level's last ten cycles. Returns, per level, the largest deviation over the settling cycles (the
+# step) and over the measured cycles (what is left of the ring when the measurement starts).
+proc power::supply_ring {path pins frequency settle measure} {
+    set rows [power::read_table $path {time vdie}]
+    set period [expr {1.0 / $frequency}]
+    set result {}
+    set start_of_level 0.0
+    foreach pin $pins {
+        set stop [expr {$start_of_level + ($settle + $measure) * $period}]
+        set final [power::mean $rows 1 [expr {$stop - 10 * $period}] $stop]
+        set step 0.0
+        set residual 0.0
+        for {set cycle 0} {$cycle < $settle + $measure} {incr cycle} {
+            set from [expr {$start_of_level + $cycle * $period}]
+            set deviation [expr {abs([power::mean $rows 1 $from [expr {$from + $period}]] - $final)}]
+            if {$cycle < $settle} {
+                if {$deviation > $step} { set step $deviation }
+            } elseif {$deviation > $residual} {
+                set residual $deviation
+            }
+        }
+        lappend result [list $pin $step $residual]
+        set start_of_level $stop
+    }
+    return $result
+}
+
+# The worst level after the first, whose start is the supply's own power-up.
+proc power::supply_ring_main {arguments} {
+    set options [dict create -settle 15 -measure 25]
+    foreach {name value} $arguments { dict set options $name $value }
+    foreach name {-data -pins -frequency} {
+        if {![dict exists $options $name]} { error "missing option $name" }
+    }
+    set levels [power::supply_ring [dict get $options -data] [dict get $options -pins] \
+        [dict get $options -frequency] [dict get $options -settle] [dict get $options -measure]]
+    set step 0.0
+    set residual 0.0
+    foreach level [lrange $levels 1 end] {
+        lassign $level pin level_step level_residual
+        if {$level_step > $step} { set step $level_step }
+        if {$level_residual > $residual} { set residual $level_residual }
+    }
+    # A drive step moves a real die's supply by millivolts, so less than 10 uV means a wrong column or node.
+    if {$step < 1e-5} { error "the supply did not move at any drive step" }
+    puts [format "supply_step_mv = %.2f" [expr {1e3 * $step}]]
+    puts [format "supply_ring_left_mv = %.3f" [expr {1e3 * $residual}]]
+    puts [format "supply_ring_decay = %.4f" [expr {$residual / $step}]]
+}
+
+# gain of each stage of the chain
+# stages: {name input_column output_column} triples over the columns of a data file written by the deck. Each
+# stage's voltage gain is taken from the fundamentals over a level's measured cycles, so a stage that
+# compresses shows a falling gain from the small-signal level up.
+proc power::stages {path pins frequency settle measure stages} {
+    set columns {time}
+    foreach stage $stages {
+        if {[llength $stage] != 3} { error "a stage needs a name, an input and an output: $stage" }
+        lassign $stage name input output
+        foreach column [list $input $output] {
+            if {[lsearch -exact $columns $column] < 0} { lappend columns $column }
+        }
+    }
+    set rows [power::read_table $path $columns]
+    set period [expr {1.0 / $frequency}]
+    set result {}
+    set start_of_level 0.0
+    foreach pin $pins {
+        set start [expr {$start_of_level + $settle * $period}]
+        set stop [expr {$start + $measure * $period}]
+        set gains {}
+        foreach stage $stages {
+            lassign $stage name input output
+            set in [power::fundamental $rows [lsearch -exact $columns $input] $frequency $start $stop]
+            set out [power::fundamental $rows [lsearch -exact $columns $output] $frequency $start $stop]
+            if {$in <= 0} { error "no signal at the input of stage $name" }
+            if {$out <= 0} { error "no signal at the output of stage $name" }
+            lappend gains $name [expr {20.0 * log10($out / $in)}]
+        }
+        lappend result [list $pin $gains]
+        set start_of_level $stop
+    }
+    return $result
+}
+
+# The first level is the small-signal one: its gains are printed, and each other level's change from them.
+proc power::stages_main {arguments} {
+    set options [dict create -settle 15 -measure 25]
+    foreach {name value} $arguments { dict set options $name $value }
+    foreach name {-data -pins -frequency -stages} {
+        if {![dict exists $options $name]} { error "missing option $name" }
+    }
+    set levels [power::stages [dict get $options -data] [dict get $options -pins] [dict get $options -frequency] \
+        [dict get $options -settle] [dict get $options -measure] [dict get $options -stages]]
+    set small [lindex $levels 0 1]
+    dict for {name gain} $small { puts [format "stage_%s_db = %.3f" $name $gain] }
+    set index 2
+    foreach level [lrange $levels 1 end] {
+        dict for {name gain} [lindex $level 1] {
+            puts [format "stage_%s_change%d_db = %.3f" $name $index [expr {$gain - [dict get $small $name]}]]
+        }
+        incr index
+    }
+}
+
 proc power::main {arguments} {
     set options [dict create -settle 15 -measure 25 -load 50.0 -limit 0.005]
     foreach {name value} $arguments { dict set options $name $value }

@@ -154,6 +154,109 @@ test gain-swapped {output and drive swapped: 0.1 V in 50 ohm against 0.625 mW av
     format %.3f [power::gain $path $frequency [expr {15 * $period}] 25 50.0 50.0]
 } -result -7.959
 
+# two-port chain of known stage gains
+# Four levels of 40 cycles: the first stage gains 6.02 dB (a factor of 2) and the second loses 6.02 dB at
+# the small-signal level and 7.02 dB at the others.
+proc write_chain {path} {
+    set handle [open $path w]
+    puts $handle "time emf middle out"
+    set period [expr {1.0 / $::frequency}]
+    for {set i 0} {$i <= 160 * 120} {incr i} {
+        set time [expr {$i * $period / 120.0}]
+        set angle [expr {2.0 * acos(-1.0) * $::frequency * $time}]
+        set compressed [expr {$time < 40 * $period ? 1.0 : pow(10.0, -1.0 / 20.0)}]
+        set middle [expr {2.0 * 0.1 * sin($angle + 0.4)}]
+        puts $handle [format "%.12e %.9e %.9e %.9e" $time [expr {0.1 * sin($angle)}] $middle \
+            [expr {-0.5 * $compressed * $middle}]]
+    }
+    close $handle
+}
+
+test stages-known {a factor of 2 up, then a factor of 2 down that compresses by 1 dB} -body {
+    set path [makeFile {} chain.txt]
+    write_chain $path
+    set result {}
+    foreach level [power::stages $path {-20 4 6 8} $frequency 15 25 {{first emf middle} {second middle out}}] {
+        lassign $level pin gains
+        lappend result [format "%.2f %.2f" [dict get $gains first] [dict get $gains second]]
+    }
+    set result
+} -result {{6.02 -6.02} {6.02 -7.02} {6.02 -7.02} {6.02 -7.02}}
+
+test stages-swapped {input and output swapped give the opposite sign} -body {
+    set path [makeFile {} chain.txt]
+    write_chain $path
+    set level [lindex [power::stages $path {-20 4} $frequency 15 25 {{first middle emf}}] 0]
+    format %.2f [dict get [lindex $level 1] first]
+} -result -6.02
+
+test stages-main-changes {the small-signal gains and each level's change are printed} -body {
+    set path [makeFile {} chain.txt]
+    write_chain $path
+    power::stages_main [list -data $path -pins {-20 4 6 8} -frequency $frequency \
+        -stages {{first emf middle} {second middle out}}]
+} -match regexp -output {^stage_first_db = 6.021\nstage_second_db = -6.021\n(stage_first_change[234]_db = -?0.00[01]\nstage_second_change[234]_db = -1.000\n){3}$}
+
+test stages-missing-column {a stage on a column the file lacks fails} -body {
+    set path [makeFile {} chain.txt]
+    write_chain $path
+    power::stages $path {-20 4} $frequency 15 25 {{first emf gate}}
+} -returnCodes error -match glob -result {column gate missing*}
+
+test stages-no-input {a stage with no signal at its input fails} -body {
+    set path [makeFile {} quiet.txt]
+    set handle [open $path w]
+    puts $handle "time emf out"
+    set period [expr {1.0 / $frequency}]
+    for {set i 0} {$i <= 40 * 100} {incr i} {
+        set time [expr {$i * $period / 100.0}]
+        puts $handle [format "%.12e %.9e %.9e" $time 0.0 [expr {sin(2.0 * acos(-1.0) * $frequency * $time)}]]
+    }
+    close $handle
+    power::stages $path {-20} $frequency 15 25 {{first emf out}}
+} -returnCodes error -match glob -result {no signal at the input*}
+
+# supply of known steps
+# Three levels of 40 cycles at 1.8 V. At each drive step the cycle means sit low by the given step for the
+# first three cycles, and by the given residual at cycle 20 (in the measured window).
+proc write_supply {path steps residuals} {
+    set handle [open $path w]
+    puts $handle "time vdie"
+    set period [expr {1.0 / $::frequency}]
+    for {set i 0} {$i < 120 * 50} {incr i} {
+        set time [expr {($i + 0.5) * $period / 50.0}]
+        set level [expr {int($time / (40 * $period))}]
+        set cycle [expr {int($time / $period) - 40 * $level}]
+        set value 1.8
+        if {$level > 0 && $cycle < 3} { set value [expr {1.8 - [lindex $steps $level]}] }
+        if {$level > 0 && $cycle == 20} { set value [expr {1.8 - [lindex $residuals $level]}] }
+        puts $handle [format "%.12e %.9e" $time [expr {$value + 0.01 * sin(2.0 * acos(-1.0) * $::frequency * $time)}]]
+    }
+    close $handle
+}
+
+test supply-ring-known {a 50 mV step that leaves 2 mV in the measured window} -body {
+    set path [makeFile {} supply.txt]
+    write_supply $path {0 0.05 0.02} {0 0.002 0.001}
+    power::supply_ring_main [list -data $path -pins {-20 4 6} -frequency $frequency]
+} -output "supply_step_mv = 50.00\nsupply_ring_left_mv = 2.000\nsupply_ring_decay = 0.0400\n"
+
+test supply-ring-both-orders {the worst level is found whichever level it is} -body {
+    set path [makeFile {} supply.txt]
+    write_supply $path {0 0.02 0.05} {0 0.001 0.002}
+    power::supply_ring_main [list -data $path -pins {-20 4 6} -frequency $frequency]
+} -output "supply_step_mv = 50.00\nsupply_ring_left_mv = 2.000\nsupply_ring_decay = 0.0400\n"
+
+test supply-ring-still {a supply that never moves fails} -body {
+    set path [makeFile {} supply.txt]
+    write_supply $path {0 0 0} {0 0 0}
+    power::supply_ring_main [list -data $path -pins {-20 4 6} -frequency $frequency]
+} -returnCodes error -match glob -result {the supply did not move*}
+
+test supply-ring-missing-column {a file without the supply column fails} -body {
+    power::supply_ring $data {-20 4 6 8} $frequency 15 25
+} -returnCodes error -match glob -result {column vdie missing*}
+
 test missing-file {a missing file fails} -body {
     power::read_table [file join [temporaryDirectory] none.txt] {time out idd}
 } -returnCodes error -match glob -result {no such data file*}
