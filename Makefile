@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl system unit logic signoff test clean
+.PHONY: all rtl system unit logic signoff test clean layout
 
 all: rtl system
 
@@ -34,7 +34,20 @@ unit:
 	tclsh tests/test_power.tcl
 	tclsh tests/test_sparam.tcl
 
-signoff: rtl
+# drawn core, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(BUILD)/layout/pa_core.gds
+
+$(BUILD)/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py ip/pa_core.spice
+	mkdir -p $(dir $@)
+	rm -f $@
+	PA_CORE_OUT=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+signoff: rtl layout
 	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: unit signoff

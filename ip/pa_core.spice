@@ -6,24 +6,25 @@
 * instance of the kit's device, as the layout extracts it, because the model puts a fixed gate
 * resistance in every instance. m counts fingers times cells and passes to the model's multiplier.
 * Junctions are the drawn ones per finger, with shared diffusions halved: outer diffusions are
-* sources, so the drains are all inner.
+* sources, so the drains are all inner. pre_layout=0 drops the model's own wiring allowance, as the
+* extraction does.
 
-XMINP drainp inp vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=400 ad=2.28p pd=12.38u as=2.73p ps=15.455u ; 50 cells of 8 fingers, 0.5 mA idle a cell
-XMCP outp cascode drainp vss sg13_hv_nmos w=12u l=0.45u ng=1 m=600 ad=2.28p pd=12.38u as=2.58p ps=14.43u ; 50 cells of 12 fingers, 6 mA peak a cell at 0.6 V
+XMINP drainp inp vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=400 ad=2.28p pd=12.38u as=2.73p ps=15.455u pre_layout=0 ; 50 cells of 8 fingers, 0.5 mA idle a cell
+XMCP outp cascode drainp vss sg13_hv_nmos w=12u l=0.45u ng=1 m=600 ad=2.28p pd=12.38u as=2.58p ps=14.43u pre_layout=0 ; 50 cells of 12 fingers, 6 mA peak a cell at 0.6 V
 
-XMINN drainn inn vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=400 ad=2.28p pd=12.38u as=2.73p ps=15.455u ; 50 cells of 8 fingers, 0.5 mA idle a cell
-XMCN outn cascode drainn vss sg13_hv_nmos w=12u l=0.45u ng=1 m=600 ad=2.28p pd=12.38u as=2.58p ps=14.43u ; 50 cells of 12 fingers, 6 mA peak a cell at 0.6 V
+XMINN drainn inn vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=400 ad=2.28p pd=12.38u as=2.73p ps=15.455u pre_layout=0 ; 50 cells of 8 fingers, 0.5 mA idle a cell
+XMCN outn cascode drainn vss sg13_hv_nmos w=12u l=0.45u ng=1 m=600 ad=2.28p pd=12.38u as=2.58p ps=14.43u pre_layout=0 ; 50 cells of 12 fingers, 6 mA peak a cell at 0.6 V
 
 * cascode gate
-XRCAS vdd cascode vss rppd w=4u l=2u ; damps the gate decoupling
+XRCAS vdd cascode vss rppd w=52u l=1u ; 5 ohm damps the decoupling against the supply lead and follows a supply step in 0.1 ns
 XCCAS1 cascode vss cap_cmim w=60u l=60u ; 5.4 pF cell, second harmonic return
 XCCAS2 cascode vss cap_cmim w=60u l=60u ; 5.4 pF cell, second harmonic return
 XCCAS3 cascode vss cap_cmim w=60u l=60u ; 5.4 pF cell, second harmonic return
 XCCAS4 cascode vss cap_cmim w=60u l=60u ; 5.4 pF cell, second harmonic return
 
 * bias diode, 4 cells against 100
-XMDIODE diodemid vg vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=32 ad=2.28p pd=12.38u as=2.73p ps=15.455u ; 4 input cells, 1/25 of the core
-XMDCAS vg cascode diodemid vss sg13_hv_nmos w=12u l=0.45u ng=1 m=48 ad=2.28p pd=12.38u as=2.58p ps=14.43u ; copies the input drain voltage
+XMDIODE diodemid vg vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=32 ad=2.28p pd=12.38u as=2.73p ps=15.455u pre_layout=0 ; 4 input cells, 1/25 of the core
+XMDCAS vg cascode diodemid vss sg13_hv_nmos w=12u l=0.45u ng=1 m=48 ad=2.28p pd=12.38u as=2.58p ps=14.43u pre_layout=0 ; copies the input drain voltage
 
 * gate bias decoupling
 XCVG1 vg vss cap_cmim w=60u l=60u ; 5.4 pF cell, settles within a few cycles
@@ -130,13 +131,7 @@ XSPP7 spill7 spillb7 vdd vdd sg13_hv_pmos w=8u l=0.45u ; slow rise turns it off 
 * dump diode, copy of the bias diode
 * It takes the unused branch current, 1.77 mA at code 78 and 2.55 mA at code 0, and
 * tracks vg over corners.
-XMDUMP dumpmid dump vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=32 ad=2.28p pd=12.38u as=2.73p ps=15.455u ; 4 input cells, as in the bias diode
-XMDUMPC dump cascode dumpmid vss sg13_hv_nmos w=12u l=0.45u ng=1 m=48 ad=2.28p pd=12.38u as=2.58p ps=14.43u ; as in the bias diode
-
-* wire loads
-Cwoutp outp vss 150f ; wire load estimate
-Cwoutn outn vss 150f ; wire load estimate
-Cwinp inp vss 100f ; wire load estimate
-Cwinn inn vss 100f ; wire load estimate
+XMDUMP dumpmid dump vss vss sg13_hv_nmos w=12u l=0.45u ng=1 m=32 ad=2.28p pd=12.38u as=2.73p ps=15.455u pre_layout=0 ; 4 input cells, as in the bias diode
+XMDUMPC dump cascode dumpmid vss sg13_hv_nmos w=12u l=0.45u ng=1 m=48 ad=2.28p pd=12.38u as=2.58p ps=14.43u pre_layout=0 ; as in the bias diode
 
 .ends pa_core
