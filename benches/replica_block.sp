@@ -4,9 +4,9 @@
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
 
-* core bias diode, 2.0 mA
+* core bias diode, four cells at 2.0 mA
 Ibias vdd vg 2m
-XMB vg vg 0 0 sg13_hv_nmos w=192u l=0.45u ng=19
+XMB vg vg 0 0 sg13_hv_nmos w=384u l=0.45u ng=32
 
 * tester reference, 4 mA sunk
 Iref iref 0 4m
@@ -15,11 +15,11 @@ Iref iref 0 4m
 Ven sen 0 PWL(0 {vdd} 20u {vdd} 20.1u 0)
 Ren sen sense_enh 1k
 
-X1 vg iref sense_enh vrep vref vddr 0 pa_replica
+X1 vg vg vg vg iref sense_enh vrep vref vddr 0 pa_replica
 
 * same replica with its drain straight at VDD, as a core idles
-XMI1 ncas vg 0 0 sg13_hv_nmos w=384u l=0.45u ng=38
-XMI2 ndi vdd ncas 0 sg13_hv_nmos w=576u l=0.45u ng=58
+XMI1 ncas vg 0 0 sg13_hv_nmos w=768u l=0.45u ng=64
+XMI2 ndi vdd ncas 0 sg13_hv_nmos w=1152u l=0.45u ng=96
 Vmi vdd ndi 0
 
 .control

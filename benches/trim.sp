@@ -13,7 +13,8 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-save i(Vsupply) v(icore) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen)
+save i(Vsupply) v(icore) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen) v(cclk)
++ v(xtop.vg1) v(xtop.vrep) v(iref)
 tran 1n 0.7u
 let icore = v(icore)
 let isupply = -i(Vsupply)
@@ -21,7 +22,7 @@ meas tran iq_untrimmed avg icore from=20n to=38n
 meas tran iq_trimmed avg icore from=0.65u to=0.7u
 meas tran idd avg isupply from=0.65u to=0.7u
 meas tran done_v find v(adone) at=0.695u
-meas tran search_end when v(adone)=0.6 rise=1
+meas tran search_end when v(adone)=0.5 rise=1
 let search_us = 1e6 * search_end
 echo "search_us = $&search_us"
 meas tran fail_v find v(afail) at=0.695u
@@ -35,6 +36,45 @@ foreach bit t7 t6 t5 t4 t3 t2 t1 t0
   end
   let weight = weight / 2
 end
+
+* settling before each strobe
+* Core 1's VG and the replica's sense voltage should be flat over the last 5 ns before every comparator
+* strobe, both for the first strobe after sense_en and for each DAC step. We print the largest move seen.
+let sense = v(iref) - v(xtop.vrep)
+meas tran sense_on when v(sen)=0.5 rise=1
+meas tran vg_before find v(xtop.vg1) at=$&sense_on
+let vg_drift = 0
+let sense_drift = 0
+let vg_kick = 0
+let strobe = 1
+while strobe le 9
+  meas tran t_strobe when v(cclk)=0.5 rise=$&strobe
+  let t_early = t_strobe - 5n
+  meas tran vg_at find v(xtop.vg1) at=$&t_strobe
+  meas tran vg_early find v(xtop.vg1) at=$&t_early
+  meas tran sense_at find sense at=$&t_strobe
+  meas tran sense_early find sense at=$&t_early
+  if abs(vg_at - vg_early) gt vg_drift
+    let vg_drift = abs(vg_at - vg_early)
+  end
+  if abs(sense_at - sense_early) gt sense_drift
+    let sense_drift = abs(sense_at - sense_early)
+  end
+  if strobe eq 1
+    meas tran vg_low min v(xtop.vg1) from=$&sense_on to=$&t_strobe
+    meas tran vg_high max v(xtop.vg1) from=$&sense_on to=$&t_strobe
+    let vg_kick = vg_high - vg_before
+    if vg_before - vg_low gt vg_kick
+      let vg_kick = vg_low - vg_before
+    end
+    let first_strobe_ns = 1e9 * (t_strobe - sense_on)
+  end
+  let strobe = strobe + 1
+end
+let vg_drift_mv = 1e3 * vg_drift
+let sense_drift_mv = 1e3 * sense_drift
+let vg_kick_mv = 1e3 * vg_kick
+
 let target = 0.2
 let iq_error_pct = 100 * (iq_trimmed / target - 1)
 let iq_untrimmed_pct = 100 * (iq_untrimmed / target - 1)
@@ -56,5 +96,9 @@ echo "iq_untrimmed_pct = $&iq_untrimmed_pct"
 echo "iq_error_pct = $&iq_error_pct"
 echo "code_margin_lsb = $&code_margin_lsb"
 echo "idd_ma = $&idd_ma"
+echo "first_strobe_ns = $&first_strobe_ns"
+echo "vg_kick_mv = $&vg_kick_mv"
+echo "vg_drift_mv = $&vg_drift_mv"
+echo "sense_drift_mv = $&sense_drift_mv"
 .endc
 .end

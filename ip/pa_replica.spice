@@ -1,19 +1,33 @@
-* pa_replica: 1/12.5 cascode replica of one core with matched rppd sense resistors
-.subckt pa_replica vg iref sense_enh vrep vref vdd vss
+* pa_replica: 1/50 cascode replica of the four cores with matched rppd sense resistors
+.subckt pa_replica vg1 vg2 vg3 vg4 iref sense_enh vrep vref vdd vss
 
-* replica cells
-* Eight of the core's own cells against its 100, so each carries the same current at the same gate
-* voltage and the same per-instance parasitics.
-XMR ncas ngate vss vss sg13_hv_nmos w=96u l=0.45u ng=8 m=8 ; 8 input cells as in pa_core
-XMC ndrain vdd ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 m=8 ; gate at VDD as in the core
+* replica input cells
+* Eight of the cores' own cells against their 400, two on each core's VG, so the replica follows the sum of the
+* four cores and their diodes, DACs and distribution mirrors drop out of the trim error. Each cell carries the
+* same current as a core cell at the same gate voltage, with the same per-instance parasitics.
+* The gates sit on VG for good, and sense_enh switches the cascode instead. A switch in series with the gates
+* had to pass 0.9 V from 1.71 V and was still 67 mV short 500 ns after enable at ss_cold.
+* The cells are separate instances because the kit draws its 3 nm length mismatch once per instance whatever
+* m is, and the drawn replica is eight cells.
+XMR1 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
+XMR2 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
+XMR3 ncas vg2 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
+XMR4 ncas vg2 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
+XMR5 ncas vg3 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
+XMR6 ncas vg3 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
+XMR7 ncas vg4 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
+XMR8 ncas vg4 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
 
-* gate switch
-* The gate draws no DC current, so the series switch costs no accuracy.
+* cascode, gate at VDD while sensing as in the core
+XMC ndrain ncasg ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 m=8 ; 8 core cascode cells
+
+* cascode gate driver
+* A full-swing inverter pair on VDD, since the cascode gate only needs VDD or VSS. Its 1.2 pF settles in
+* about 2 ns, and VG recovers from the kick of the input drains in a few ns through the bias diode.
 XMIP nenb sense_enh vdd vdd sg13_hv_pmos w=2u l=0.45u ; enable inverter
 XMIN nenb sense_enh vss vss sg13_hv_nmos w=1u l=0.45u ; enable inverter
-XMSN ngate sense_enh vg vss sg13_hv_nmos w=4u l=0.45u ; passes VG near 0.9 V
-XMSP ngate nenb vg vdd sg13_hv_pmos w=4u l=0.45u ; passes VG near 0.9 V
-XMPD ngate nenb vss vss sg13_hv_nmos w=1u l=0.45u ; holds the gate off
+XMDP ncasg nenb vdd vdd sg13_hv_pmos w=8u l=0.45u ; cascode gate to VDD
+XMDN ncasg nenb vss vss sg13_hv_nmos w=4u l=0.45u ; cascode gate to VSS, replica off
 
 * sense resistors, 98.6 ohm each
 * Both sides are built from the same 8u x 24u unit, to be placed interleaved
@@ -41,6 +55,10 @@ XRB8 vdd iref vss rppd w=8u l=24u ; reference unit
 XRK1 ndrain vrep vss rsil w=2u l=2u ; sense tap
 XRK2 iref vref vss rsil w=2u l=2u ; sense tap
 
-Cw1 ngate vss 100f ; wire load estimate
+Cw1 vg1 vss 50f ; wire load estimate
+Cw4 vg2 vss 50f ; wire load estimate
+Cw5 vg3 vss 50f ; wire load estimate
+Cw6 vg4 vss 50f ; wire load estimate
 Cw2 ndrain vss 100f ; wire load estimate
+Cw3 ncasg vss 50f ; wire load estimate
 .ends pa_replica

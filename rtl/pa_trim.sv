@@ -1,13 +1,16 @@
 // Quiescent-current trim controller of the power amplifier.
 // A search asserts sense_en, waits for the bias to settle, and then tests one DAC bit per step from the MSB down:
 // the bit is set, the DAC is given time to settle, the comparator is clocked once, and the bit is cleared again
-// when the replica current exceeds the reference (cmp high). After the LSB the code is held, sense_en drops and
-// done rises, with fail when the result sits at either end of the range; search = 0 passes trim_in to the DACs.
+// when the replica current exceeds the reference (cmp high). We then check that the result brackets the
+// reference, with cmp low at the code and high at the code plus one, and end with sense_en low, the code held and
+// done high. fail rises when the check disagrees or the result sits at either end of the range; search = 0 passes
+// trim_in to the DACs.
 `timescale 1ns / 1ps
 
 module pa_trim #(
-  parameter int          SETTLE_CYCLES = 8,
+  parameter int          SETTLE_CYCLES = 4,
   parameter int          DAC_CYCLES    = 3,
+  parameter int          MSB_CYCLES    = 5,
   parameter logic [7:0]  NOMINAL_CODE  = 8'd78
 ) (
   input  logic       clk,
@@ -25,15 +28,22 @@ module pa_trim #(
 );
 
   typedef enum logic [2:0] {IDLE, SETTLE, DAC_WAIT, STROBE, DECIDE, FINISH} state_t;
+  typedef enum logic [1:0] {SEARCHING, CHECK_LOW, CHECK_HIGH} phase_t;
 
-  localparam int COUNT_BITS = $clog2((SETTLE_CYCLES > DAC_CYCLES ? SETTLE_CYCLES : DAC_CYCLES) + 1);
+  localparam int LONGEST    = SETTLE_CYCLES > MSB_CYCLES ? SETTLE_CYCLES : MSB_CYCLES;
+  localparam int COUNT_BITS = $clog2((LONGEST > DAC_CYCLES ? LONGEST : DAC_CYCLES) + 1);
 
   state_t                 state;
+  phase_t                 phase;
   logic [7:0]             trial;
+  logic [7:0]             result;
   logic [2:0]             bit_index;
   logic [COUNT_BITS-1:0]  count;
+  logic                   bracket_wrong;
+  logic                   long_wait;
   logic [1:0]             start_sync;
   logic                   start_seen;
+  logic [7:0]             decided;
 
   // start comes from the tester, so it is synchronised and taken on its rising edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -48,28 +58,41 @@ module pa_trim #(
 
   wire start_edge = start_sync[1] & ~start_seen;
 
+  // trial with the current bit decided
+  always_comb begin
+    decided            = trial;
+    decided[bit_index] = ~cmp;
+  end
+
   // search sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      trial     <= NOMINAL_CODE;
-      bit_index <= 3'd7;
-      count     <= '0;
-      sense_en  <= 1'b0;
-      cmp_clk   <= 1'b0;
-      done      <= 1'b0;
-      fail      <= 1'b0;
+      state         <= IDLE;
+      phase         <= SEARCHING;
+      trial         <= NOMINAL_CODE;
+      result        <= NOMINAL_CODE;
+      bit_index     <= 3'd7;
+      count         <= '0;
+      bracket_wrong <= 1'b0;
+      long_wait     <= 1'b0;
+      sense_en      <= 1'b0;
+      cmp_clk       <= 1'b0;
+      done          <= 1'b0;
+      fail          <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
           if (start_edge) begin
-            state     <= SETTLE;
-            trial     <= 8'h80;
-            bit_index <= 3'd7;
-            count     <= '0;
-            sense_en  <= 1'b1;
-            done      <= 1'b0;
-            fail      <= 1'b0;
+            state         <= SETTLE;
+            phase         <= SEARCHING;
+            trial         <= 8'h80;
+            bit_index     <= 3'd7;
+            count         <= '0;
+            bracket_wrong <= 1'b0;
+            long_wait     <= 1'b0;
+            sense_en      <= 1'b1;
+            done          <= 1'b0;
+            fail          <= 1'b0;
           end
         end
 
@@ -82,11 +105,14 @@ module pa_trim #(
           end
         end
 
+        // The step after the MSB decision swaps the two largest DAC branches, whose switches take longest to
+        // hand over at ss_hot, so that step waits MSB_CYCLES.
         DAC_WAIT: begin
-          if (count == COUNT_BITS'(DAC_CYCLES - 1)) begin
-            state   <= STROBE;
-            count   <= '0;
-            cmp_clk <= 1'b1;
+          if (count == (long_wait ? COUNT_BITS'(MSB_CYCLES - 1) : COUNT_BITS'(DAC_CYCLES - 1))) begin
+            state     <= STROBE;
+            count     <= '0;
+            long_wait <= 1'b0;
+            cmp_clk   <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
@@ -99,20 +125,48 @@ module pa_trim #(
         end
 
         DECIDE: begin
-          if (cmp) trial[bit_index] <= 1'b0;
-          if (bit_index == 3'd0) begin
-            state <= FINISH;
-          end else begin
-            trial[bit_index - 3'd1] <= 1'b1;
-            bit_index               <= bit_index - 3'd1;
-            state                   <= DAC_WAIT;
-          end
+          state <= DAC_WAIT;
+          case (phase)
+            SEARCHING: begin
+              if (bit_index != 3'd0) begin
+                trial     <= decided | (8'h01 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+                long_wait <= (bit_index == 3'd7);
+              end else if (decided == 8'h00) begin
+                // at code 0 only the step above can be checked
+                result <= decided;
+                trial  <= 8'h01;
+                phase  <= CHECK_HIGH;
+              end else begin
+                result <= decided;
+                trial  <= decided;
+                phase  <= CHECK_LOW;
+              end
+            end
+
+            CHECK_LOW: begin
+              if (cmp) bracket_wrong <= 1'b1;
+              if (result == 8'hFF) begin
+                state <= FINISH;
+              end else begin
+                trial <= result + 8'd1;
+                phase <= CHECK_HIGH;
+              end
+            end
+
+            default: begin
+              if (!cmp) bracket_wrong <= 1'b1;
+              trial <= result;
+              state <= FINISH;
+            end
+          endcase
         end
 
         FINISH: begin
           sense_en <= 1'b0;
           done     <= 1'b1;
-          fail     <= (trial == 8'h00) || (trial == 8'hFF);
+          fail     <= bracket_wrong || (result == 8'h00) || (result == 8'hFF);
+          phase    <= SEARCHING;
           state    <= IDLE;
         end
 

@@ -15,6 +15,7 @@ module pa_trim_tb;
   int failures = 0;
   int unknown_outputs = 0;
   int strobes = 0;
+  real gains[5] = '{0.62, 0.80, 1.00, 1.14, 1.55};
 
   pa_trim dut (.*);
 
@@ -22,21 +23,38 @@ module pa_trim_tb;
 
   // behavioural die
   // Summed core current against its target: die_gain * (0.6 + 1.3 * code / 255). The comparator latches on the
-  // rising edge of cmp_clk after 3 ns, as the StrongARM and its SR latch do.
-  real  die_gain = 1.0;
-  int   stuck = 0;      // 0 none, 1 comparator stuck high, 2 stuck low
-  logic cmp_latched = 1'b0;
+  // rising edge of cmp_clk after 3 ns, as the StrongARM and its SR latch do. A faulty comparator can be stuck,
+  // answer one strobe late, stick high or low after the MSB, or invert its answers from the seventh strobe on (bits 1 and 0
+  // and the check) or on bits 1 and 0 alone.
+  typedef enum {HEALTHY, STUCK_HIGH, STUCK_LOW, LATE, HIGH_AFTER_MSB, LOW_AFTER_MSB, INVERTED_TAIL,
+                INVERTED_BITS} fault_t;
+
+  real    die_gain = 1.0;
+  fault_t fault = HEALTHY;
+  logic   cmp_latched = 1'b0;
+  logic   previous_truth = 1'b0;
 
   function automatic real iq_ratio(input logic [7:0] value, input real gain);
     return gain * (0.6 + 1.3 * real'(value) / 255.0);
   endfunction
 
   always @(posedge cmp_clk) begin
+    logic truth, answer;
     strobes = strobes + 1;
-    cmp_latched <= #3 (iq_ratio(code, die_gain) > 1.0);
+    truth   = iq_ratio(code, die_gain) > 1.0;
+    case (fault)
+      LATE:          answer = previous_truth;
+      HIGH_AFTER_MSB: answer = (strobes == 1) ? truth : 1'b1;
+      LOW_AFTER_MSB:  answer = (strobes == 1) ? truth : 1'b0;
+      INVERTED_TAIL: answer = (strobes >= 7) ? !truth : truth;
+      INVERTED_BITS: answer = (strobes == 7 || strobes == 8) ? !truth : truth;
+      default:       answer = truth;
+    endcase
+    previous_truth = truth;
+    cmp_latched <= #3 answer;
   end
 
-  assign cmp = (stuck == 1) ? 1'b1 : (stuck == 2) ? 1'b0 : cmp_latched;
+  assign cmp = (fault == STUCK_HIGH) ? 1'b1 : (fault == STUCK_LOW) ? 1'b0 : cmp_latched;
 
   function automatic int expected_code(input real gain);
     int best = 0;
@@ -62,11 +80,14 @@ module pa_trim_tb;
       end
   endtask
 
-  task automatic run_search(input string name, input real gain, input int stuck_mode,
+  // want_code < 0 takes any code, for a faulty comparator whose result is not defined
+  task automatic run_search(input string name, input real gain, input fault_t fault_mode,
                             input int want_code, input logic want_fail);
     int waited = 0;
+    int want_strobes;
     die_gain = gain;
-    stuck = stuck_mode;
+    fault = fault_mode;
+    previous_truth = 1'b0;
     strobes = 0;
     search = 1'b1;
     @(negedge clk) start = 1'b1;
@@ -81,17 +102,20 @@ module pa_trim_tb;
         break;
       end
     end
+
+    // eight bits, then the check at the code and the code plus one, one of which is left out at either end
+    want_strobes = (code_out == 8'd0 || code_out == 8'd255) ? 9 : 10;
     check({name, ": done within 400 cycles"}, done === 1'b1);
-    check({name, ": eight comparator strobes"}, strobes == 8);
-    check({name, ": code"}, code_out == want_code[7:0]);
+    check({name, ": comparator strobes"}, strobes == want_strobes);
+    if (want_code >= 0) check({name, ": code"}, code_out == want_code[7:0]);
     check({name, ": fail flag"}, fail === want_fail);
     check({name, ": sense_en low after the search"}, sense_en === 1'b0);
-    check({name, ": searched code on the DAC"}, code == want_code[7:0]);
-    $display("case %-14s gain %5.3f  code %3d (expected %3d)  fail %b", name, gain, code_out, want_code, fail);
+    check({name, ": searched code on the DAC"}, code == code_out);
+    $display("case %-20s gain %5.3f  code %3d (expected %3d)  fail %b", name, gain, code_out, want_code, fail);
     search = 1'b0;
     trim_in = code_out;
     @(negedge clk);
-    check({name, ": trim pins on the DAC"}, code == want_code[7:0]);
+    check({name, ": trim pins on the DAC"}, code == trim_in);
     search = 1'b1;
   endtask
 
@@ -107,22 +131,31 @@ module pa_trim_tb;
     check("no done after reset", done === 1'b0);
 
     // searches over the untrimmed spread
-    run_search("gain 0.55", 0.55, 0, expected_code(0.55), 1'b0);
-    run_search("gain 0.80", 0.80, 0, expected_code(0.80), 1'b0);
-    run_search("gain 1.00", 1.00, 0, expected_code(1.00), 1'b0);
-    run_search("gain 1.14", 1.14, 0, expected_code(1.14), 1'b0);
-    run_search("gain 1.30", 1.30, 0, expected_code(1.30), 1'b0);
-    run_search("gain 1.60", 1.60, 0, expected_code(1.60), 1'b0);
+    run_search("gain 0.55", 0.55, HEALTHY, expected_code(0.55), 1'b0);
+    run_search("gain 0.80", 0.80, HEALTHY, expected_code(0.80), 1'b0);
+    run_search("gain 1.00", 1.00, HEALTHY, expected_code(1.00), 1'b0);
+    run_search("gain 1.14", 1.14, HEALTHY, expected_code(1.14), 1'b0);
+    run_search("gain 1.30", 1.30, HEALTHY, expected_code(1.30), 1'b0);
+    run_search("gain 1.60", 1.60, HEALTHY, expected_code(1.60), 1'b0);
 
     // out of range and broken comparators must raise fail
-    run_search("gain 0.45", 0.45, 0, 255, 1'b1);
-    run_search("gain 1.80", 1.80, 0, 0, 1'b1);
-    run_search("stuck high", 1.00, 1, 0, 1'b1);
-    run_search("stuck low", 1.00, 2, 255, 1'b1);
+    run_search("gain 0.45", 0.45, HEALTHY, 255, 1'b1);
+    run_search("gain 1.80", 1.80, HEALTHY, 0, 1'b1);
+    run_search("stuck high", 1.00, STUCK_HIGH, 0, 1'b1);
+    run_search("stuck low", 1.00, STUCK_LOW, 255, 1'b1);
+
+    // wrong decisions that end inside the range must raise fail too
+    foreach (gains[i]) begin
+      run_search($sformatf("late %4.2f", gains[i]), gains[i], LATE, -1, 1'b1);
+      run_search($sformatf("high after MSB %4.2f", gains[i]), gains[i], HIGH_AFTER_MSB, -1, 1'b1);
+      run_search($sformatf("low after MSB %4.2f", gains[i]), gains[i], LOW_AFTER_MSB, -1, 1'b1);
+      run_search($sformatf("inverted tail %4.2f", gains[i]), gains[i], INVERTED_TAIL, -1, 1'b1);
+      run_search($sformatf("inverted bits %4.2f", gains[i]), gains[i], INVERTED_BITS, -1, 1'b1);
+    end
 
     // reset in the middle of a search returns the nominal code and drops sense_en
     die_gain = 1.0;
-    stuck = 0;
+    fault = HEALTHY;
     @(negedge clk) start = 1'b1;
     repeat (30) @(negedge clk);
     start = 1'b0;
