@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl system unit logic signoff test clean layout
+.PHONY: all rtl system unit logic signoff test clean layout extraction layout-picture
 
 all: rtl system
 
@@ -47,7 +47,23 @@ $(BUILD)/layout/pa_core.gds: layout/pa_core.tcl layout/extblock.py ip/pa_core.sp
 	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-signoff: rtl layout
+# the core's extraction with its fingers merged into m, which signoff simulates
+extraction: $(BUILD)/layout/pa_core_merged.spice
+
+# signoff extract refuses a configuration whose merged netlist is not there yet, so Magic's
+# netlist comes from a copy of it without that key.
+$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/pa_core.gds layout/merge.tcl signoff/pa_core.toml tests/test_merge.tcl
+	tclsh tests/test_merge.tcl | tee $(BUILD)/layout/test_merge.log
+	! grep -q "Failed	[1-9]" $(BUILD)/layout/test_merge.log
+	grep -v '^extracted' signoff/pa_core.toml > $(BUILD)/layout/pa_core_magic.toml
+	signoff extract $(BUILD)/layout/pa_core_magic.toml pa_core
+	tclsh layout/merge.tcl $(BUILD)/extracted/pa_core.spice $@
+
+# picture of the drawn core for the documents, committed and remade by this target
+layout-picture: $(BUILD)/layout/pa_core.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/layout.png
+
+signoff: rtl layout extraction
 	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: unit signoff
