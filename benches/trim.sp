@@ -38,8 +38,9 @@ foreach bit t7 t6 t5 t4 t3 t2 t1 t0
 end
 
 * settling before each strobe
-* Core 1's VG and the replica's sense voltage should be flat over the last 5 ns before every comparator
-* strobe, both for the first strobe after sense_en and for each DAC step. We print the largest move seen.
+* Core 1's VG and the replica's sense voltage should be flat over the last 5 ns before each strobe, the first
+* one after sense_en as well as those after a DAC step. We print the largest move over the eight bits and the
+* first check, which every search makes, and VG's largest swing between sense_en and the first strobe.
 let sense = v(iref) - v(xtop.vrep)
 meas tran sense_on when v(sen)=0.5 rise=1
 meas tran vg_before find v(xtop.vg1) at=$&sense_on
