@@ -3,12 +3,10 @@
 
 * replica input cells
 * Eight of the cores' own cells against their 400, two on each core's VG, so the replica follows the sum of the
-* four cores and their diodes, DACs and distribution mirrors drop out of the trim error. Each cell carries the
-* same current as a core cell at the same gate voltage, with the same per-instance parasitics.
-* The gates sit on VG for good, and sense_enh switches the cascode instead. A switch in series with the gates
-* had to pass 0.9 V from 1.71 V and was still 67 mV short 500 ns after enable at ss_cold.
-* The cells are separate instances because the kit draws its 3 nm length mismatch once per instance whatever
-* m is, and the drawn replica is eight cells.
+* four cores and their diodes, DACs and distribution mirrors drop out of the trim error. The gates stay on VG
+* and sense_enh switches the cascode, because a switch in series with the gates passed VG far too slowly at
+* ss_cold. The cells are separate instances since the kit draws its 3 nm length mismatch once per instance,
+* whatever m is.
 XMR1 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
 XMR2 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
 XMR3 ncas vg2 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
@@ -22,8 +20,9 @@ XMR8 ncas vg4 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 
 XMC ndrain ncasg ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 m=8 ; 8 core cascode cells
 
 * cascode gate driver
-* A full-swing inverter pair on VDD, since the cascode gate only needs VDD or VSS. Its 1.2 pF settles in
-* about 2 ns, and VG recovers from the kick of the input drains in a few ns through the bias diode.
+* A full-swing inverter pair on VDD, since the cascode gate only needs VDD or VSS. Turning the replica on,
+* together with the search's first code step, moves VG by 23 to 28 mV, and VG is flat again well before the
+* first strobe 70 ns later.
 XMIP nenb sense_enh vdd vdd sg13_hv_pmos w=2u l=0.45u ; enable inverter
 XMIN nenb sense_enh vss vss sg13_hv_nmos w=1u l=0.45u ; enable inverter
 XMDP ncasg nenb vdd vdd sg13_hv_pmos w=8u l=0.45u ; cascode gate to VDD
