@@ -24,8 +24,8 @@ module pa_trim_tb;
   // behavioural die
   // Summed core current against its target: die_gain * (0.6 + 1.3 * code / 255). The comparator latches on the
   // rising edge of cmp_clk after 3 ns, as the StrongARM and its SR latch do. A faulty comparator can be stuck,
-  // answer one strobe late, stick high or low after the MSB, or invert its answers from the seventh strobe on (bits 1 and 0
-  // and the check) or on bits 1 and 0 alone.
+  // answer one strobe late, stick high or low after the MSB, or invert its answers from the seventh strobe on
+  // (bits 1 and 0 and the check) or on bits 1 and 0 alone.
   typedef enum {HEALTHY, STUCK_HIGH, STUCK_LOW, LATE, HIGH_AFTER_MSB, LOW_AFTER_MSB, INVERTED_TAIL,
                 INVERTED_BITS} fault_t;
 
@@ -43,12 +43,12 @@ module pa_trim_tb;
     strobes = strobes + 1;
     truth   = iq_ratio(code, die_gain) > 1.0;
     case (fault)
-      LATE:          answer = previous_truth;
+      LATE:           answer = previous_truth;
       HIGH_AFTER_MSB: answer = (strobes == 1) ? truth : 1'b1;
       LOW_AFTER_MSB:  answer = (strobes == 1) ? truth : 1'b0;
-      INVERTED_TAIL: answer = (strobes >= 7) ? !truth : truth;
-      INVERTED_BITS: answer = (strobes == 7 || strobes == 8) ? !truth : truth;
-      default:       answer = truth;
+      INVERTED_TAIL:  answer = (strobes >= 7) ? !truth : truth;
+      INVERTED_BITS:  answer = (strobes == 7 || strobes == 8) ? !truth : truth;
+      default:        answer = truth;
     endcase
     previous_truth = truth;
     cmp_latched <= #3 answer;
@@ -112,8 +112,9 @@ module pa_trim_tb;
     check({name, ": sense_en low after the search"}, sense_en === 1'b0);
     check({name, ": searched code on the DAC"}, code == code_out);
     $display("case %-20s gain %5.3f  code %3d (expected %3d)  fail %b", name, gain, code_out, want_code, fail);
+    // a pin code unlike the searched one, so the check sees the mux
     search = 1'b0;
-    trim_in = code_out;
+    trim_in = code_out ^ 8'hA5;
     @(negedge clk);
     check({name, ": trim pins on the DAC"}, code == trim_in);
     search = 1'b1;
