@@ -17,7 +17,7 @@ XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
 * bias and trim
 XBIAS ib1 ib2 ib3 ib4 vbd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 sense_en
 + th0 th1 th2 th3 th4 th5 th6 th7 sense_enh vdd vddd vss pa_bias
-XREPLICA vg1 iref sense_enh vrep iref vdd vss pa_replica
+XREPLICA vg1 vg2 vg3 vg4 iref sense_enh vrep iref vdd vss pa_replica
 XCOMPARATOR iref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
 
 * supply decoupling
@@ -30,29 +30,29 @@ XDEC3 vdd vss cap_cmim w=157u l=157u
 XDEC4 vdd vss cap_cmim w=157u l=157u
 
 * damped bank, twelve 75 pF units each behind 12 ohm
-XRDAMP1 vdd damp1 vss rppd w=40u l=1.85u
+XRDAMP1 vdd damp1 vss rppd w=40u l=1.6u
 XCDAMP1 damp1 vss cap_cmim w=224u l=224u
-XRDAMP2 vdd damp2 vss rppd w=40u l=1.85u
+XRDAMP2 vdd damp2 vss rppd w=40u l=1.6u
 XCDAMP2 damp2 vss cap_cmim w=224u l=224u
-XRDAMP3 vdd damp3 vss rppd w=40u l=1.85u
+XRDAMP3 vdd damp3 vss rppd w=40u l=1.6u
 XCDAMP3 damp3 vss cap_cmim w=224u l=224u
-XRDAMP4 vdd damp4 vss rppd w=40u l=1.85u
+XRDAMP4 vdd damp4 vss rppd w=40u l=1.6u
 XCDAMP4 damp4 vss cap_cmim w=224u l=224u
-XRDAMP5 vdd damp5 vss rppd w=40u l=1.85u
+XRDAMP5 vdd damp5 vss rppd w=40u l=1.6u
 XCDAMP5 damp5 vss cap_cmim w=224u l=224u
-XRDAMP6 vdd damp6 vss rppd w=40u l=1.85u
+XRDAMP6 vdd damp6 vss rppd w=40u l=1.6u
 XCDAMP6 damp6 vss cap_cmim w=224u l=224u
-XRDAMP7 vdd damp7 vss rppd w=40u l=1.85u
+XRDAMP7 vdd damp7 vss rppd w=40u l=1.6u
 XCDAMP7 damp7 vss cap_cmim w=224u l=224u
-XRDAMP8 vdd damp8 vss rppd w=40u l=1.85u
+XRDAMP8 vdd damp8 vss rppd w=40u l=1.6u
 XCDAMP8 damp8 vss cap_cmim w=224u l=224u
-XRDAMP9 vdd damp9 vss rppd w=40u l=1.85u
+XRDAMP9 vdd damp9 vss rppd w=40u l=1.6u
 XCDAMP9 damp9 vss cap_cmim w=224u l=224u
-XRDAMP10 vdd damp10 vss rppd w=40u l=1.85u
+XRDAMP10 vdd damp10 vss rppd w=40u l=1.6u
 XCDAMP10 damp10 vss cap_cmim w=224u l=224u
-XRDAMP11 vdd damp11 vss rppd w=40u l=1.85u
+XRDAMP11 vdd damp11 vss rppd w=40u l=1.6u
 XCDAMP11 damp11 vss cap_cmim w=224u l=224u
-XRDAMP12 vdd damp12 vss rppd w=40u l=1.85u
+XRDAMP12 vdd damp12 vss rppd w=40u l=1.6u
 XCDAMP12 damp12 vss cap_cmim w=224u l=224u
 XDECD vddd vss cap_cmim w=50u l=50u
 .ends pa_top
