@@ -291,9 +291,12 @@ foreach type $columns {
 # Below the array: inn on Metal5, outn on TopMetal2 and VSS on TopMetal1 share band A, and the
 # cascode gate has band B on Metal4. Above it band A holds inp, outp and VSS, and band B the
 # cascode gate again, next to its MIM capacitors.
-# TopMetal2 carries the drain current: each side idles at 25 mA and peaks near 300 mA. A 6.6 um
-# column trunk carries 10 cells (60 mA peak, about 16 mA mean at the 1 dB point) and the 16 um
-# collectors a whole side, about 9 um of TopMetal2 for each 100 mA of mean current.
+# Drains are on TopMetal2 (3 um thick) and sources on TopMetal1 (2 um). At the 1 dB point a side
+# draws about 80 mA mean and 300 mA peak (6 mA a cell). A 6.6 um drain trunk carries its
+# column's 10 cells, 16 mA mean and 60 mA peak (2.4 and 9 mA/um), and a 16 um collector a whole
+# side (5 and 19 mA/um). A 7.8 um source trunk returns to both bands, so it carries half its
+# column's current each way (1 mA/um mean). The process specification's current-density table
+# was not at hand, so these figures are unchecked.
 set band_low {-26 -10}
 set cascode_low {-32 -28}
 set band_high {182 198}
@@ -345,6 +348,11 @@ foreach type $columns {
         }
     }
     rect m5 [expr {$x - 3.4}] $y1 [expr {$x - 0.5}] $y2
+    if {$type ne "special"} {
+        # Metal3 and Metal4 beside the gate trunk through the core rows, a third of its resistance
+        rect m3 [expr {$x - 3.4}] [expr {$cell_height - 7.3}] [expr {$x - 0.5}] [expr {($rows - 2) * $cell_height + 7.3}]
+        rect m4 [expr {$x - 3.4}] [expr {$cell_height - 7.3}] [expr {$x - 0.5}] [expr {($rows - 2) * $cell_height + 7.3}]
+    }
     if {$type eq "special"} {
         rect m7 [expr {$xc - 1.5}] $y1 [expr {$xc + 5.1}] [expr {($rows - 2) * $cell_height}]
     } else {
@@ -474,17 +482,24 @@ proc region_device {generator cell w l nf x y drain gate source bulk} {
 }
 
 # Channel above a row: tracks from y_bottom upwards in the order of "nets", with the widths
-# given in "wide" (others 0.5 um at 1.2 um pitch). Draws every stub of the row to its track and
-# clears the stub list. Returns a dict of net -> track centre.
-proc channel {nets y_bottom x_left x_right {wide {}}} {
+# given in "wide" (others 0.5 um at 1.2 um pitch). Each track runs only from its first to its
+# last stub, or to the points that "reach" lists for its net, to keep its capacitance down.
+# Draws every stub of the row to its track and clears the stub list. Returns a dict of
+# net -> track centre.
+proc channel {nets y_bottom reach {wide {}}} {
     global stubs
+    set ends $reach
+    foreach stub $stubs {dict lappend ends [lindex $stub 0] [lindex $stub 2]}
     set tracks {}
     set y $y_bottom
     foreach net $nets {
         set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.5}]
         set centre [expr {$y + $width / 2.0}]
         dict set tracks $net $centre
-        rect m4 $x_left [expr {$centre - $width / 2.0}] $x_right [expr {$centre + $width / 2.0}]
+        if {[dict exists $ends $net]} {
+            set xs [lsort -real [dict get $ends $net]]
+            rect m4 [expr {[lindex $xs 0] - 0.5}] [expr {$centre - $width / 2.0}] [expr {[lindex $xs end] + 0.5}] [expr {$centre + $width / 2.0}]
+        }
         set y [expr {$y + $width + 0.7}]
     }
     foreach stub $stubs {
@@ -670,10 +685,21 @@ foreach net $dac_nets {
     set width [expr {[dict exists $dac_widths $net] ? [dict get $dac_widths $net] : 0.5}]
     set dac_channel_height [expr {$dac_channel_height + $width + 0.7}]
 }
-set region_right [expr {max($switch_right, $region_left + $dac_columns * $unit_pitch + 6.0)}]
-set vertical_x [expr {$region_right + 4.0}]
-set track_right [expr {$vertical_x + 2.0 * [llength $dac_nets] + 2.0}]
-set switch_tracks [channel $switch_nets $switch_channel_bottom -2.0 $track_right $supply_widths]
+# The verticals that join the channels sit just right of the DAC rows.
+set vertical_x [expr {$region_left + $dac_columns * $unit_pitch + 8.0}]
+set reach {}
+set index 0
+foreach net $dac_nets {
+    dict set reach $net [expr {$vertical_x + 2.0 * $index}]
+    incr index
+}
+set switch_reach [dict remove $reach ib]
+foreach net {th0 th1 th2 th3 th4 th5 th6 th7 vdd} {dict lappend switch_reach $net -2.0}
+dict lappend switch_reach vss 0.0
+dict lappend switch_reach cascode 10.0
+dict lappend switch_reach vg 20.0
+dict lappend switch_reach dump 30.0
+set switch_tracks [channel $switch_nets $switch_channel_bottom $switch_reach $supply_widths]
 set dac_channels {}
 set y_top [expr {$switch_y - 6.5}]
 for {set row 0} {$row < $dac_rows} {incr row} {
@@ -689,14 +715,14 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     for {set column $first} {$column < $first + $count} {incr column} {lappend branches [dict get $slot $row,$column]}
     set x [expr {$region_left + 1.8 + ($first + $count / 2.0) * $unit_pitch}]
     dac_row pa_dac_row_$count $count $x $y $branches
-    lappend dac_channels [channel $dac_nets $channel_bottom $region_left $track_right $dac_widths]
+    lappend dac_channels [channel $dac_nets $channel_bottom $reach $dac_widths]
     set y_top [expr {$y - 5.0}]
 }
 
 # Verticals on Metal5 join each net's tracks in every channel
 set index 0
 foreach net $dac_nets {
-    set x [expr {$vertical_x + 2.0 * $index}]
+    set x [dict get $reach $net]
     set channels $dac_channels
     if {$net ne "ib"} {set channels [linsert $channels 0 $switch_tracks]}
     set ys {}
