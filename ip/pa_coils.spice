@@ -144,9 +144,13 @@ XC4n p4n vss cap_cmim w=52u l=52u
 * One transformer beside each core, their primaries in parallel on the driver's drains, so the driver
 * sees the four gate pairs in parallel. Each is a stacked pair of one-turn coils with k = 0.8. They sit a
 * core pitch apart, over three coil diameters, so their mutual coupling (below 0.005) is left out.
-* The secondary alone tunes the core's gates (95 ohm and 4.3 pF differential at idle), and 3.2 pF across
-* the driver's drains tunes the primaries, so the driver sees about 21 ohm and the stage loses 2.1 dB.
-.param ist_lp=1.25n ist_ls=0.77n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
+* The secondary tunes the drawn core's gates together with 1.5 pF of MIM across them. The gates'
+* capacitance grows with drive, and a tank tuned by the gates alone detuned and took the driver's load
+* with it, so the driver compressed first. The 2 nH primaries step the gate voltage down, so the driver
+* sees a higher load and gains about 2 dB for the same current swing. 1.35 pF across the driver's drains
+* tunes the primaries, and 200 ohm across them lowers the tank's Q, which else spans too narrow a band
+* for the MIM's 10% at the ss and ff corners.
+.param ist_lp=2.0n ist_ls=0.525n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
 .param ist_lph={ist_lp / (2 * (1 + ist_khalf))}
 .param ist_lsh={ist_ls / (2 * (1 + ist_khalf))}
 .param ist_rph={3.14159265 * ist_f * ist_lp / ist_q}
@@ -168,6 +172,7 @@ KPaSa LPa LSa {ist_khs}
 KPaSb LPa LSb {ist_khs}
 KPbSa LPb LSa {ist_khs}
 KPbSb LPb LSb {ist_khs}
+XCGATE gp gn cap_cmim w=32u l=32u
 .ends pa_stage_transformer
 
 .subckt pa_interstage dp dn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss
@@ -175,15 +180,17 @@ XT1 dp dn vdd g1p g1n vg1 vss pa_stage_transformer
 XT2 dp dn vdd g2p g2n vg2 vss pa_stage_transformer
 XT3 dp dn vdd g3p g3n vg3 vss pa_stage_transformer
 XT4 dp dn vdd g4p g4n vg4 vss pa_stage_transformer
-XCD dp dn cap_cmim w=45u l=45u
+XCD dp dn cap_cmim w=30u l=30u
+XRDD dp dn vss rppd w=4u l=2.82u
 .ends pa_interstage
 
 * Input balun
 * A single-ended primary from rfin to vss and a centre-tapped secondary to the driver's gates, whose centre
-* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The driver's gates (170 ohm and
-* 3.2 pF differential at idle) are tuned by the secondary alone and the primary by 2.6 pF of MIM, which
-* matches 50 ohm with 2.6 dB of loss.
-.param bal_lp=0.58n bal_ls=0.96n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
+* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The driver's gate capacitance nearly
+* doubles as a gate swings from 0.5 to 1.0 V, which detuned a tank tuned by the gates alone and compressed
+* the input by 1.1 dB at 4 dBm. 1.94 pF of MIM across the gates holds about half of the tank's capacitance,
+* so the tank stays tuned with drive. The primary is tuned by 2.6 pF of MIM to a match better than -17 dB.
+.param bal_lp=0.58n bal_ls=0.565n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
 .param bal_lsh={bal_ls / (2 * (1 + bal_khalf))}
 .param bal_rp={2 * 3.14159265 * bal_f * bal_lp / bal_q}
 .param bal_rsh={3.14159265 * bal_f * bal_ls / bal_q}
@@ -200,4 +207,5 @@ KS LSa LSb {bal_khalf}
 KPSa LP LSa {bal_khs}
 KPSb LP LSb {bal_khs}
 XCP rfin vss cap_cmim w=40.8u l=40.8u
+XCG inp inn cap_cmim w=36u l=36u
 .ends pa_balun
