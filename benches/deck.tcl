@@ -117,6 +117,7 @@ proc deck::trim_at_27 {} {
     set figures [deck::run trim27 "Trim search at 27 C" [deck::header 27] [deck::body benches/trim.sp]]
     set code [deck::figure $figures code]
     if {[deck::figure $figures done] != 1} { error "the 27 C search did not finish" }
+    if {[deck::figure $figures fail] != 0} { error "the 27 C search ended with fail, so the die would be rejected" }
     if {$code < 0 || $code > 255 || $code != int($code)} { error "bad trim code $code" }
     return [list [expr {int($code)}] $figures]
 }

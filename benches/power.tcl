@@ -9,8 +9,8 @@ source [file join $here .. meas power.tcl]
 set frequency 2.45e9
 set small_signal -20
 
-# first guess of the three large levels, 2 dB apart, from about 20 dB of gain and a 1 dB point near 22 dBm
-set large {0 2 4}
+# first guess of the three large levels, 2 dB apart, from about 21 dB of gain and a 1 dB point near 26 dBm
+set large {4 6 8}
 
 # Runs beyond the first when the 1 dB point falls outside the large levels. Each moves them one step, so
 # three more runs reach 6 dB either way. A move that undoes the one before ends the search.
