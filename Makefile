@@ -33,6 +33,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	tclsh tests/test_power.tcl
 	tclsh tests/test_sparam.tcl
+	tclsh tests/test_ringdown.tcl
 
 # drawn core, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
