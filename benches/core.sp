@@ -4,10 +4,10 @@
 .param tstart={12*per} tlevel={40*per}
 
 * Source: the interstage secondary, about 95 ohm differential, its coil tuning the extracted
-* core's 4.70 pF of differential gate capacitance at idle (tt). Load: 19 ohm differential (bench
+* core's 4.81 pF of differential gate capacitance at idle (tt). Load: 19 ohm differential (bench
 * combiner, 18.15 to 19.41 ohm a core), fed from VDD through a centre-tapped drain coil at Q 11.6
-* that tunes the extracted core's 1.89 pF of differential drain capacitance with ctune.
-.param rin=95 lgate=0.2494n
+* that tunes the extracted core's 1.90 pF of differential drain capacitance with ctune.
+.param rin=95 lgate=0.2437n
 .param rload=19 ldrain=0.576n rdrain=1.38 ctune=0.145p
 
 * available source power per level, dBm: one small-signal level and three around compression
