@@ -138,6 +138,16 @@ XC3p p3p vss cap_cmim w=52u l=52u
 XC3n p3n vss cap_cmim w=52u l=52u
 XC4p p4p vss cap_cmim w=52u l=52u
 XC4n p4n vss cap_cmim w=52u l=52u
+
+* odd-mode resistors
+* When cores 1 and 2 swing against cores 3 and 4, S1 and S2 cancel in series, so the load does not damp
+* the primaries, which then ring near 2.4 GHz on coil loss alone. Cores 1 and 4, and 2 and 3, sit in
+* mirrored places and swing alike in the wanted mode, so 200 ohm between their like drains carries no
+* current there and damps the halves' mode.
+XRH14p p1p p4p vss rppd w=4u l=2.82u
+XRH14n p1n p4n vss rppd w=4u l=2.82u
+XRH23p p2p p3p vss rppd w=4u l=2.82u
+XRH23n p2n p3n vss rppd w=4u l=2.82u
 .ends pa_output
 
 * Interstage transformers
