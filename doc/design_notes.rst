@@ -154,11 +154,15 @@ power run takes 2.7 (``signoff sim``, tt, schematic). Our own subcircuits are st
 Power levels that have not settled
 ----------------------------------
 
-At ss_hot the power bench (``signoff sim``, schematic) stops because the output and supply current of the first large level differ by
-0.55% between the first and last ten measured cycles, against 0.5% allowed. The supply's bond wire
-(0.5 nH) rings with the 296 pF of on-die decoupling near 0.4 GHz at a Q near 60, and each drive step
-excites it, so the mean current per cycle still moves through the measured window. The fix is a damped
-decoupling bank, a series rppd with a larger MIM array, and it is not built yet (``signoff/pending``).
+At ss_hot the power bench stopped because the output and supply current of the first large level differed
+by 0.55% between the first and last ten measured cycles, against 0.5% allowed. The supply's bond wire
+(0.5 nH) rang with the 296 pF of on-die decoupling near 0.4 GHz at a Q near 60, and each drive step
+excited it. Half of that bank is now twelve 75 pF units, each behind 12 ohm of rppd, which damps the ring
+to a Q near 2. With that alone the output still crept by 1.3% over 20 cycles, because both cascode gates
+were decoupled behind an rppd (130 ohm with 21.6 pF in the core, 520 ohm with 2.4 pF in the driver) and
+recovered from the supply's step with a time constant near 9 ns. They are now 5 and 10 ohm. The power
+bench prints the supply step and what is left of it when the measurement starts: at ss_hot 88 mV and
+0.02 of it, and the worst level's settling is 0.30% (schematic with the extracted core, ``signoff sim``).
 
 Sparse's pivot order at ss_cold
 -------------------------------
@@ -170,3 +174,75 @@ against 4,012 at tt, and factoring took 84 s against 1.6 s. KLU orders the matri
 alone, with 7,280 fill-ins at every corner, so ``klu`` is now among the sign-off options. The two solvers'
 waveforms agree within 1e-7 of their swing, the trim search at ss_cold takes 1.25 CPU-minutes with the
 same figures, and KLU costs about 20% more at tt.
+
+Gate tanks that detune with drive
+---------------------------------
+
+The first power run at tt put the 1 dB point near 21.6 dBm, and at ss_hot 19.5 dBm. The power bench now
+prints each stage's gain at the chain's own levels, and the balun's gain into the driver's gates fell by
+1.1 dB at 4 dBm in. The balun's secondary was tuned by the driver's gates alone, whose capacitance nearly
+doubles as a gate swings from 0.5 to 1.0 V, so the tank detuned with drive. A fixed 1.94 pF MIM across the
+driver's gates now holds about half of the tank's capacitance, and the balun's compression at the 1 dB
+point is below 0.3 dB. The driver then compressed first (0.94 dB at 0 dBm in at ss_hot, 1 dB point 22.7
+dBm), at only 0.55 V a side on its drains. A probe of its load showed the cause in the interstage: the
+core gates' capacitance grows with drive too and took the driver's tank with it. 1.5 pF of MIM across each
+core's gates cured it, and the driver now expands by 0.4 dB before the cores compress. At ss_hot the 1 dB
+point is 25.5 dBm with 27.7% PAE (``signoff sim power``, extracted core in all four positions).
+
+Three changes tried on the way made things worse and were taken back: 50 mA of driver idle current in
+place of 35 mA (1 dB point 21.8 dBm at ss_hot, the driver lost its class-AB expansion), the driver's cascode
+gate at 0.82 of VDD (21.0 dBm, the input device ran out of drain voltage) and 400 ohm across each core's
+gates to widen the band (22.8 dBm, the driver had to feed them). A 0.6 pF shunt capacitor at RFOUT lowered
+the cores' load only from 19.4 to 18.0 ohm once the primaries were retuned, and left mu at 1.006, so it
+was dropped too.
+
+Gain and band on the drawn core
+-------------------------------
+
+The core and driver were rewritten as their drawn fingers, one kit device a finger with the drawn junction
+areas. Each finger then carries its own gate resistance, and the unit cell extracted from layout showed
+4.5% more gate capacitance and less than half the gate resistance of the schematic cell. With the higher Q
+the chain's response moved to 2.30 GHz with 2.1 dB of ripple. The tanks were retuned against the merged
+extraction of the drawn core, and the interstage primaries grew from 1.25 to 2 nH, which doubles the
+driver's load and gains about 2 dB. The driver's tank then spanned too narrow a band for the MIM's 10% at
+the ss and ff corners (1.33 dB of ripple at ss_cold), so 200 ohm across the driver's drains lowers its Q
+at a cost of 1.3 dB of gain.
+
+The mode of the combiner's halves
+---------------------------------
+
+The odd-mode bench kicks cores 1 and 2 against cores 3 and 4, a mode in which S1 and S2 cancel in series
+so the load does not see it. On the extracted core it rang near 2.4 GHz and kept 0.38 of its amplitude ten
+cycles after the kick at ff_cold, against the row's 0.5. Cores 1 and 4, and 2 and 3, sit in mirrored
+places and swing alike in the wanted mode, so 200 ohm between their like drains carries no current there
+(the combiner's figures did not move) and leaves 0.04 of the ring at ff_cold.
+
+Replica gate switch at the slow corners
+---------------------------------------
+
+The search railed at code 255 at ss_cold (+60.7%, fail raised) and kept a wrong MSB at ss_hot (+5.6%). A
+4 um transmission gate in series with the replica's gates passed 0.9 V from 1.71 V with both devices near
+threshold when cold, so the gates were still 67 mV low 500 ns after enable. The replica's gates now stay
+on VG, and an inverter pair switches its cascode gate between VDD and VSS. VG moves 23 to 28 mV at enable
+and is flat within 0.04 mV by the first strobe 70 ns later. At ss_hot the step after the MSB was still 3
+LSB from its final value 30 ns after the two largest DAC branches changed hands, so that step now takes 5
+clock cycles.
+
+A wrong search raised no fail
+-----------------------------
+
+A search that ended inside the range on wrong decisions raised no fail. The search now ends with two more
+strobes, which must read low at the final code and high at the code plus one. The logic bench has a
+comparator that answers one strobe late, one stuck after the MSB and one inverted on its last bits, and each
+must end with fail. With the check taken out the bench counts 20 failures.
+
+Mismatch that m does not average
+--------------------------------
+
+With the replica on core 1 alone, 20 samples at tt spread from -5.47% to +5.14% after trim. The kit applies
+its 3 nm length mismatch once per instance and does not divide it by the square root of m, which moves one
+instance's current by about 2.5% at 0.45 um. Every core side and bias diode is one instance with m, so each
+kept that whole error. The replica is now eight separate cells, two on each core's VG, so it sees the sum
+of the four cores and their diodes, DACs and distribution mirrors drop out. The 20 samples now spread from
+-1.81% to +2.19%. The comparator's offset (1.78 mV one sigma, 0.45% of the sum) was left as it is, since
+the whole spread fits the 5% at three sigma.

@@ -31,8 +31,8 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - serious
      - Temperature-compensated reference with an rsil-rich resistor, and an 8-bit DAC from 0.6 to 1.9 times
        nominal, whose span must cover the measured spread with 5% to spare at each end.
-     - Rows ``trim_range``, ``iq_trimmed`` and ``iq_untrimmed`` of bench ``trim`` at every corner. The
-       crossings run outside CI are not run yet (pending).
+     - Rows ``trim_range``, ``iq_trimmed`` and ``iq_untrimmed`` of bench ``trim`` at every corner;
+       ``make crossings`` (``doc/crossings.rst``).
    * - 3
      - Production searches once at 27 C, but benches that search again at each corner never simulate a die
        trimmed at 27 C and running hot (current about 1.3 times target) or cold (about 0.67 times, gain down
@@ -58,7 +58,7 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - The trim logic raises fail for a result at either end of the range; the tester checks the IREF pin
        before the search and rejects a die with fail.
      - ``tests/logic/pa_trim_tb.sv`` cases ``stuck high``, ``stuck low``, ``gain 0.45`` and ``gain 1.80``
-       (rows ``logic_bench``). A transistor-level trim run with IREF open is not built yet (pending).
+       (rows ``logic_bench``); bench ``trim_iref_open`` at tt and ss_cold (row ``trim_iref_open_fail``).
    * - 6
      - Input and interstage tanks at a loaded Q of 3, all tuned by MIM that moves 10% at the ss and ff
        corners, give 1.05 to 1.22 dB of ripple from 2.4 to 2.48 GHz.
@@ -91,6 +91,91 @@ that now covers it. A case whose covering part is not built yet says so, and sta
        with P1-P2 coupling near 0.3 that mode resonates near 3.5 GHz. It couples to neither RF port, so mu
        cannot see it, and identical cores never excite it in a transient.
      - serious
-     - A bench at every corner kicks paired cores in antiphase, and one core in common mode, at gates and
-       drains, and requires the ringing to decay.
-     - Not built yet (pending).
+     - A bench at every corner kicks paired cores in antiphase, the combiner's two halves against each
+       other, and one core in common mode, at gates and drains, and requires the ringing to decay. The
+       halves' mode rang near 2.4 GHz with 0.38 left after ten cycles on the extracted core, so 200 ohm
+       joins the like drains of the mirrored cores 1 and 4, and 2 and 3.
+     - Row ``oddmode_decay`` of bench ``oddmode`` at every corner, on the extracted core.
+   * - 11
+     - Magic extracts one device per gate finger, about 3,300 a core, so power runs on four extracted cores
+       would take about 175 CPU-minutes each.
+     - serious
+     - Sign-off on the project's own extraction: Magic's netlist with the fingers and cells whose every
+       terminal is shared merged into m on the kit's device, keeping all of Magic's capacitance.
+     - ``layout/merge.tcl`` with ``tests/test_merge.tcl``; CPU per bench in the README.
+   * - 12
+     - A capacitance-only extraction shows no strap resistance, source-return inductance or cascode-gate
+       return, which against 0.4 dB of gain margin at ss_hot decides the gain row.
+     - serious
+     - Plus and minus cells interleaved so the differential current closes within each pair, the cascode's
+       MIMs inside the array, and the straps' and leads' R and L stated as wire estimates in pa_top.
+     - Not built yet: the estimates are computed from the drawn geometry but not yet in pa_top (pending).
+   * - 13
+     - The replica's gate is core 1's VG but its sources sit on die VSS elsewhere; each millivolt between
+       the meshes moves the trimmed sum by about 0.8%.
+     - serious
+     - The replica is eight cells, two on each core's VG, each pair to be placed in its own core with its
+       source returned beside that core's bias diode; the remaining resistance is to be stated in pa_top.
+     - Rows ``iq_trimmed`` and ``iq_trimmed_mismatch``; the stated return resistance is not built yet
+       (pending).
+   * - 14
+     - Extracted RF devices carry up to 20% more gate capacitance and less gate resistance, and the
+       interstage is tuned by the gate capacitance, so corners closed on the schematic would reopen.
+     - serious
+     - One unit cell was drawn and extracted first (4.5% more gate capacitance, half the gate resistance);
+       the core and driver are written as their drawn fingers, and the tanks were tuned on the merged
+       extraction of the drawn core.
+     - Rows ``gain``, ``gain_ripple`` and ``stability`` on the extracted core at every corner.
+   * - 15
+     - The power bench's supply, 0.5 nH into about 300 pF, rings near 0.4 GHz at a Q near 60, and the
+       bench fails its settling check at every level.
+     - serious
+     - A damped bank, twelve 75 pF MIM units each behind 12 ohm, to a Q near 2; the cascode gates' own
+       decoupling resistors lowered so they follow a supply step. The bench prints the ring's decay.
+     - Bench ``power`` (``supply_step_mv``, ``supply_ring_decay``, ``settling_pct``) at every corner.
+   * - 16
+     - Fixed drive levels put a 26 dBm 1 dB point above the top level at 20 dB of gain.
+     - moderate
+     - The levels move one 2 dB step at a time, at most three times, until they bracket the 1 dB point.
+     - Bench ``power`` (``level_runs``); ``tests/test_power.tcl``.
+   * - 17
+     - The model's core block at code 78 differs from the chain's die at ff_cold (code near 38).
+     - moderate
+     - The model's block runs use the chain's 27 C code.
+     - Not built yet (pending, model).
+   * - 18
+     - The datasheet gave VDD before VDDD, against the trim procedure.
+     - moderate
+     - VDDD with or before VDD, and what happens when VDD comes first, in the procedure and datasheet.
+     - Bench ``startup`` case with VDDD at 0; the datasheet is not built yet (pending).
+   * - 19
+     - Measured: at ss_cold the search railed at code 255 with the cores 60.7% over target, because the
+       replica's gate, behind a 4 um transmission gate, was still 67 mV low 500 ns after enable.
+     - serious
+     - The replica's gates stay on VG and its cascode gate is switched.
+     - Rows ``iq_trimmed`` and ``trim_range`` at ss_cold.
+   * - 20
+     - Measured: at ss_hot the search kept an MSB it should have dropped (+5.6%), the same slow gate at the
+       first strobe, and the step after the MSB was still 3 LSB from its end 30 ns later.
+     - serious
+     - As case 19, and a five-cycle step after the MSB.
+     - Rows ``iq_trimmed`` and ``trim_range`` at ss_hot; bench ``trim`` prints ``vg_drift_mv``.
+   * - 21
+     - Measured: a search that ends inside the range on wrong decisions raised no fail.
+     - serious
+     - The search ends with a bracket check: low at the code, high at the code plus one.
+     - ``tests/logic/pa_trim_tb.sv`` cases with a late, a stuck and an inverted comparator (row
+       ``logic_bench``); rows ``trim_no_fail`` and ``trim_no_fail_mismatch``.
+   * - 22
+     - Measured: the gain after the die's own trim was 18.4 dB at ss_hot, 0.4 dB over the row, with the
+       die over-biased.
+     - serious
+     - More gain in the interstage (2 nH primaries) and gate tanks held tuned by MIM; the margin is spent
+       partly on a damping resistor for the band.
+     - Rows ``gain`` and ``function`` at ss_hot on the extracted core.
+   * - 23
+     - Measured: the power and S-parameter benches printed nothing, and the S-parameter run hung until its
+       30-minute time-out, because included files kept ``$ROOT``.
+     - serious
+     - Included project files are written inline with ``$ROOT`` put in; a bench that prints nothing fails.
+     - Benches ``power`` and ``sparam`` at every corner.

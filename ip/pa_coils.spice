@@ -160,7 +160,7 @@ XRH23n p2n p3n vss rppd w=4u l=2.82u
 * sees a higher load and gains about 2 dB for the same current swing. 1.35 pF across the driver's drains
 * tunes the primaries, and 200 ohm across them lowers the tank's Q, which else spans too narrow a band
 * for the MIM's 10% at the ss and ff corners.
-.param ist_lp=2.0n ist_ls=0.525n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
+.param ist_lp=2.0n ist_ls=0.515n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
 .param ist_lph={ist_lp / (2 * (1 + ist_khalf))}
 .param ist_lsh={ist_ls / (2 * (1 + ist_khalf))}
 .param ist_rph={3.14159265 * ist_f * ist_lp / ist_q}
