@@ -34,6 +34,7 @@ unit:
 	tclsh tests/test_power.tcl
 	tclsh tests/test_sparam.tcl
 	tclsh tests/test_ringdown.tcl
+	tclsh tests/test_merge.tcl
 
 # drawn core, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -187,7 +187,8 @@ point is below 0.3 dB. The driver then compressed first (0.94 dB at 0 dBm in at 
 dBm), at only 0.55 V a side on its drains. A probe of its load showed the cause in the interstage: the
 core gates' capacitance grows with drive too and took the driver's tank with it. 1.5 pF of MIM across each
 core's gates cured it, and the driver now expands by 0.4 dB before the cores compress. At ss_hot the 1 dB
-point is 25.5 dBm with 27.7% PAE (``signoff sim power``, extracted core in all four positions).
+point was 25.5 dBm with 27.7% PAE (``signoff sim power``, extracted core in all four positions, before
+the straps and leads below).
 
 Three changes tried on the way made things worse and were taken back: 50 mA of driver idle current in
 place of 35 mA (1 dB point 21.8 dBm at ss_hot, the driver lost its class-AB expansion), the driver's cascode
@@ -205,8 +206,8 @@ areas. Each finger then carries its own gate resistance, and the unit cell extra
 the chain's response moved to 2.30 GHz with 2.1 dB of ripple. The tanks were retuned against the merged
 extraction of the drawn core, and the interstage primaries grew from 1.25 to 2 nH, which doubles the
 driver's load and gains about 2 dB. The driver's tank then spanned too narrow a band for the MIM's 10% at
-the ss and ff corners (1.33 dB of ripple at ss_cold), so 200 ohm across the driver's drains lowers its Q
-at a cost of 1.3 dB of gain.
+the ss and ff corners (1.33 dB of ripple at ss_cold), so a resistor across the driver's drains lowers its
+Q, 400 ohm once the gate straps below were in place.
 
 The mode of the combiner's halves
 ---------------------------------
@@ -246,3 +247,15 @@ kept that whole error. The replica is now eight separate cells, two on each core
 of the four cores and their diodes, DACs and distribution mirrors drop out. The 20 samples now spread from
 -1.81% to +2.19%. The comparator's offset (1.78 mV one sigma, 0.45% of the sum) was left as it is, since
 the whole spread fits the 5% at three sigma.
+
+Straps and leads that the extraction cannot see
+-----------------------------------------------
+
+The core's extraction holds capacitance only. From the drawn geometry each drain side has 0.063 ohm of
+TopMetal2 strap at 2.45 GHz (0.044 ohm at DC, within the 0.05 ohm budget) and 0.04 nH, with 0.069 nH of
+lead to the primary, and each gate side 0.38 ohm of Metal5 strap and 0.073 nH of lead to the secondary.
+They are now wire estimates in pa_top. The gate leads moved the driver's tank from 2.45 to 2.34 GHz, so
+the interstage secondaries were retuned from 0.515 to 0.45 nH, and the gate straps' loss lowered the tank's
+Q enough for 400 ohm, not 200, across the driver's drains. The cores now see 23 to 25 ohm at their own
+drains, and the 1 dB point at ss_hot fell from 25.5 to 24.5 dBm, 0.46 dB over the specification's 24 dBm
+and 0.04 dB short of the plan's 24.5 dBm budget (``signoff sim power``, extracted core).

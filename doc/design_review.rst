@@ -109,7 +109,8 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - serious
      - Plus and minus cells interleaved so the differential current closes within each pair, the cascode's
        MIMs inside the array, and the straps' and leads' R and L stated as wire estimates in pa_top.
-     - Not built yet: the estimates are computed from the drawn geometry but not yet in pa_top (pending).
+     - The straps' and leads' R and L from the drawn geometry stand in pa_top; rows ``gain``, ``p1db``,
+       ``stability`` and ``oddmode_decay`` see them at every corner.
    * - 13
      - The replica's gate is core 1's VG but its sources sit on die VSS elsewhere; each millivolt between
        the meshes moves the trimmed sum by about 0.8%.

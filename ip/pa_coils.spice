@@ -158,9 +158,9 @@ XRH23n p2n p3n vss rppd w=4u l=2.82u
 * capacitance grows with drive, and a tank tuned by the gates alone detuned and took the driver's load
 * with it, so the driver compressed first. The 2 nH primaries step the gate voltage down, so the driver
 * sees a higher load and gains about 2 dB for the same current swing. 1.35 pF across the driver's drains
-* tunes the primaries, and 200 ohm across them lowers the tank's Q, which else spans too narrow a band
+* tunes the primaries, and 400 ohm across them lowers the tank's Q, which else spans too narrow a band
 * for the MIM's 10% at the ss and ff corners.
-.param ist_lp=2.0n ist_ls=0.515n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
+.param ist_lp=2.0n ist_ls=0.45n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
 .param ist_lph={ist_lp / (2 * (1 + ist_khalf))}
 .param ist_lsh={ist_ls / (2 * (1 + ist_khalf))}
 .param ist_rph={3.14159265 * ist_f * ist_lp / ist_q}
@@ -191,7 +191,7 @@ XT2 dp dn vdd g2p g2n vg2 vss pa_stage_transformer
 XT3 dp dn vdd g3p g3n vg3 vss pa_stage_transformer
 XT4 dp dn vdd g4p g4n vg4 vss pa_stage_transformer
 XCD dp dn cap_cmim w=30u l=30u
-XRDD dp dn vss rppd w=4u l=2.82u
+XRDD dp dn vss rppd w=4u l=5.9u
 .ends pa_interstage
 
 * Input balun

@@ -8,10 +8,48 @@
 XBALUN rfin dinp dinn vbd vss pa_balun
 XDRIVER doutp doutn dinp dinn vbd vdd vss pa_driver
 XSTAGE doutp doutn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss pa_interstage
-XCORE1 o1p o1n g1p g1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE2 o2p o2n g2p g2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE3 o3p o3n g3p g3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE4 o4p o4n g4p g4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE1 d1p d1n i1p i1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE2 d2p d2n i2p i2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE3 d3p d3n i3p i3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE4 d4p d4n i4p i4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+
+* core straps and leads
+* Estimated from the drawn core, which the capacitance-only extraction cannot see. Drains: the
+* TopMetal2 straps, 0.063 ohm a side at 2.45 GHz with skin effect and 0.04 nH, and 134 um of 16 um
+* TopMetal2 lead to the primary, 0.069 nH. Gates: the Metal5 straps, 0.38 ohm a side, and 134 um of
+* Metal5 lead to the secondary, 0.073 nH.
+Rdrain1p d1p dl1p 0.063
+Ldrain1p dl1p o1p 0.11n
+Rdrain1n d1n dl1n 0.063
+Ldrain1n dl1n o1n 0.11n
+Rgate1p g1p gl1p 0.38
+Lgate1p gl1p i1p 0.073n
+Rgate1n g1n gl1n 0.38
+Lgate1n gl1n i1n 0.073n
+Rdrain2p d2p dl2p 0.063
+Ldrain2p dl2p o2p 0.11n
+Rdrain2n d2n dl2n 0.063
+Ldrain2n dl2n o2n 0.11n
+Rgate2p g2p gl2p 0.38
+Lgate2p gl2p i2p 0.073n
+Rgate2n g2n gl2n 0.38
+Lgate2n gl2n i2n 0.073n
+Rdrain3p d3p dl3p 0.063
+Ldrain3p dl3p o3p 0.11n
+Rdrain3n d3n dl3n 0.063
+Ldrain3n dl3n o3n 0.11n
+Rgate3p g3p gl3p 0.38
+Lgate3p gl3p i3p 0.073n
+Rgate3n g3n gl3n 0.38
+Lgate3n gl3n i3n 0.073n
+Rdrain4p d4p dl4p 0.063
+Ldrain4p dl4p o4p 0.11n
+Rdrain4n d4n dl4n 0.063
+Ldrain4n dl4n o4n 0.11n
+Rgate4p g4p gl4p 0.38
+Lgate4p gl4p i4p 0.073n
+Rgate4n g4n gl4n 0.38
+Lgate4n gl4n i4n 0.073n
 XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
 
 * bias and trim

@@ -27,9 +27,17 @@ The bias reference is temperature compensated, so the code found at 27 C holds f
 | Balun, interstage, PSCT | ip/pa_coils.spice |
 | Analog top level | ip/pa_top.spice |
 | SAR trim controller | rtl/pa_trim.sv |
+| Drawn core, Magic script | layout/pa_core.tcl |
 
-Every block is transistors of the kit (sg13_hv MOS, rppd and rsil resistors, cap_cmim capacitors) with
-estimated wire loads. The coils are lumped coupled inductors. Nothing is drawn yet.
+Every block is transistors of the kit (sg13_hv MOS, rppd and rsil resistors, cap_cmim capacitors). The
+coils are lumped coupled inductors. The core (its 100 input and 100 cascode unit cells, bias and dump
+diodes, DAC and decoupling) is drawn by `layout/pa_core.tcl` from the kit's Magic device generators, and
+its extraction, with identical fingers merged into `m` by `layout/merge.tcl`, stands in all four core
+positions in every bench of `signoff/pa.toml`. The driver, bias, replica and comparator are schematics,
+with each RF device written as its drawn fingers. `signoff/pa_core.toml` judges the drawn core alone:
+DRC, LVS and its own 1 dB point.
+
+![Drawn core](doc/layout.png)
 
 ## Results
 
@@ -73,18 +81,24 @@ loss of 1.06 dB from equation 23 of the PSCT paper cited below.
 
     make          # trim logic, then the whole circuit at tt: it trims itself and amplifies
     make test     # what CI runs: unit tests, then signoff run on each configuration in signoff/
+    make layout   # the drawn core, build/layout/pa_core.gds (never committed)
+    make extraction   # its merged extraction, which the benches simulate
+    make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
 
 `make` prints the code the search settled on, the summed core current before and after the search, the
 quiescent supply current and the gain at 2.45 GHz, from one transient of bench `system`.
 
 The project needs these tools, as installed on the chip image: ngspice with d_cosim, Icarus Verilog, Tcl,
-Python 3 with numpy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff`
+Python 3 with numpy and the klayout module, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command. `signoff`
 judges every row of the specification at every corner. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 `make unit` runs the tests of the project's own measurements: the PSCT's minimum insertion loss and least
 coupling eigenvalue (`meas/psct.py`), the DFT, settling, level shift and 1 dB point of the power bench
-(`meas/power.tcl`), and the stability factor and gain of the S-parameter bench (`meas/sparam.tcl`).
+(`meas/power.tcl`, with each stage's gain and the supply's ring), the stability factor and gain of the
+S-parameter bench (`meas/sparam.tcl`), the odd-mode ring-down (`meas/ringdown.tcl`) and the merge of the
+extracted netlist (`layout/merge.tcl`).
 `make logic` runs the self-checking trim-logic testbench with its reset test.
 
 ## Continuous integration
@@ -111,6 +125,7 @@ list. The last whole run before the arrays became one instance with `m` and the 
 
 - `doc/design_review.rst`: the failing cases found in the plan, with their fixes and covering runs.
 - `doc/design_notes.rst`: design failures met on the way, with their causes and fixes.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges.
 
 The PSCT's minimum insertion loss follows equation 23 of "Design of RF Power Amplifiers using
 Parallel-Series Power Combining Transformers" (section EM-Simulation of the Proposed Transformer).
