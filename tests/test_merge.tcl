@@ -67,4 +67,6 @@ foreach {name file} {missing merge_absent.spice garbled merge_garbled.spice thre
 }
 
 file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed > 0} { exit 1 }

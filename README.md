@@ -41,41 +41,56 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the schematic, through `signoff sim` of one bench at one corner on this revision.
-The benches that need a trimmed die (power and S-parameters) search at 27 C on their corner's process,
-passives and supply first, and then work at the corner's temperature with that code. Rows not met yet, and
-the parts not built yet, are listed in `signoff/pending`, which CI prints. The margin is the figure's
-distance from its limit, negative where the row is missed.
+All figures come from the last whole run, `.ci/run` on a clean clone of revision ae0c809 with an empty
+HOME. Every bench of `signoff/pa.toml` simulates the drawn core's merged extraction in all four core
+positions, with the straps and leads of the drawn core as stated wire estimates in pa_top. The driver,
+bias, replica and comparator are schematics. The benches that need a trimmed die (power and S-parameters)
+search at 27 C on their corner's process, passives and supply first, and then work at the corner's
+temperature with that code. The margin is the figure's distance from its limit.
 
-| Row | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
+| Row (bench) | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
 |---|---|---|---|---|---|---|
-| Gain at 2.45 GHz after the die's own trim (bench system) | 20.29 dB | 18.41 dB | 27.28 dB | 22.65 dB | at least 18 dB | 0.41 dB (ss_hot) |
-| Quiescent supply current (bench system) | 256.0 mA | 266.0 mA | 394.2 mA | 260.7 mA | at most 310 mA at tt | 54.0 mA (tt) |
-| Trim code found at the corner (bench trim) | 79 | 128 | 255, fail | 38 | | |
-| Core current before trim (bench trim) | -0.75% | -18.5% | -16.4% | +24.9% | printed | |
-| Core current after trim (bench trim) | +0.02% | +5.61% | +60.7% | +0.39% | within 5% | -55.7% (ss_cold, unmet) |
-| Codes left to either end (bench trim) | 79 | 127 | 0 | 38 | at least 1 | -1 (ss_cold, unmet) |
-| Least gain, 2.4 to 2.48 GHz (bench sparam) | 20.04 dB | 21.00 dB | 25.04 dB | 22.53 dB | at least 18 dB | 2.04 dB (tt) |
-| Gain ripple (bench sparam) | 0.28 dB | 0.20 dB | 0.76 dB | 0.33 dB | at most 1 dB | 0.24 dB (ss_cold) |
-| Least mu, 1 to 7.5 GHz (bench sparam) | 1.107 | 1.114 | 1.101 | 1.094 | above 1 | 0.094 (ff_cold) |
-| Output 1 dB point (bench power) | 21.33 dBm | 19.20 dBm | 21.96 dBm | 22.18 dBm | at least 24 dBm | -4.80 dB (ss_hot, unmet) |
-| PAE at the 1 dB point (bench power) | 14.8% | 10.5% | 16.7% | 15.7% | at least 20% | -9.5 points (ss_hot, unmet) |
-| Worst settling of a power level (bench power) | 0.79% | 0.55% | 0.55% | 0.37% | at most 0.5% | -0.29 points (tt, bench stops) |
-| Bias settled after the supply ramp (bench startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
+| Output 1 dB point (power) | 26.47 dBm | 24.46 dBm | 26.02 dBm | 27.50 dBm | at least 24 dBm | 0.46 dB (ss_hot) |
+| PAE at the 1 dB point (power) | 31.4% | 25.9% | 32.2% | 33.8% | at least 20% | 5.9 points (ss_hot) |
+| PAE at typical, stretch (power) | 31.4% | | | | at least 30% | 1.4 points |
+| Least gain, 2.4 to 2.48 GHz (sparam) | 21.51 dB | 19.13 dB | 23.53 dB | 24.21 dB | at least 18 dB | 1.13 dB (ss_hot) |
+| Gain ripple (sparam) | 0.56 dB | 0.36 dB | 0.61 dB | 0.59 dB | at most 1 dB | 0.39 dB (ss_cold) |
+| Least mu, 1 to 7.5 GHz (sparam) | 1.036 | 1.047 | 1.045 | 1.026 | above 1 | 0.026 (ff_cold) |
+| Gain at 2.45 GHz after the die's own trim (system) | 22.02 dB | 19.24 dB | 23.71 dB | 24.70 dB | at least 18 dB | 1.24 dB (ss_hot) |
+| Quiescent supply current (system) | 254.5 mA | | | | at most 310 mA at tt | 55.5 mA |
+| Core current after trim (trim) | +0.01% | -0.02% | +0.21% | +0.39% | within 5% | 4.61 points (ff_cold) |
+| Core current after trim, 20 mismatch samples at tt (trim) | -1.60% to +2.82% | | | | within 5% | 2.18 points |
+| Codes left to either end (trim) | 79 | 115 | 115 | 38 | at least 1 | 37 (ff_cold) |
+| Core current before trim (trim) | -3.1% | -28.0% | -22.5% | +24.7% | printed | |
+| Bias settled after the supply ramp (startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
+| Ring left ten cycles after a kick (oddmode) | 0.123 | 0.059 | 0.058 | 0.135 | at most 0.5 | 0.365 (ff_cold) |
+| Search with IREF open ends with fail (trim_iref_open) | fail | | fail | | fail raised | |
 
-The 27 C search of the power and S-parameter benches settles on code 79 at tt and 39 at ff_cold, as the
-trim bench does, but on code 192 on the ss process (262 mA in the cores at 27 C, +31%), so their ss_hot
-and ss_cold figures are those of an over-biased die. The gain and stability rows are met there for that
-reason, and hold no margin for a correct trim. The power bench printed its 1 dB point and PAE at tt, ss_hot
-and ss_cold before its settling check stopped it, so those rows have no value in a sign-off run.
+The drawn core alone (`signoff/pa_core.toml`, same run) ends SIGNOFF PASS: zero DRC errors in the kit's
+decks, an LVS match, its planted layout fault caught, and its own 1 dB point at code 78 into 19 ohm of
+23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19 dBm).
+The trim logic's testbench has 0 failures and 0 unknown outputs after reset, and the planted replica fault
+(seven sense units against eight) is caught by row iq_trimmed.
 
-Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after trim lies between -6.21%
-and +5.31% of its target, with 3 samples outside 5%. The trim logic's testbench has 0 failures and 0
-unknown outputs after reset (bench logic, Icarus).
+The 1 dB point at ss_hot is 0.46 dB over the specification but 0.04 dB short of the plan's budget of
+24.5 dBm. The power bench also prints each stage's gain at the chain's own levels: at ss_hot the balun and
+the interstage stay within 0.3 dB to the top level, the driver compresses by 0.6 dB at 6 dBm in, and the
+cores set the 1 dB point. Mu stays just above 1 by construction: the amplifier's reverse gain is near
+1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
-The combiner analysis (bench combiner, tt) loads cores 1 and 4 with 19.41 ohm and cores 2 and 3 with
-18.15 ohm differential, for a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum insertion
-loss of 1.06 dB from equation 23 of the PSCT paper cited below.
+The core current before trim is read 20 to 38 ns after power-up at the nominal code. With the drawn core it
+reads -28.0% at ss_hot, against -18.5% with the schematic core in the run before, which is not explained
+yet and is listed in `signoff/pending`. The search that follows converges at every corner.
+
+The combiner analysis (bench combiner, tt, not a row) loads cores 1 and 4 with 19.41 ohm and cores 2 and
+3 with 18.14 ohm differential, for a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum
+insertion loss of 1.06 dB from equation 23 of the PSCT paper cited below. At their own drains, behind the
+leads, the cores see 23 to 25 ohm.
+
+The crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`) hold every trim,
+start-up and odd-mode row, but the small-signal chain misses its band where the passives cross the
+transistors: 17.17 dB of least gain and 1.88 dB of ripple at ss transistors with bcs passives, and 1.21
+and 1.27 dB of ripple at two other crossings. They are listed in `signoff/pending`.
 
 ## Use
 
@@ -105,21 +120,29 @@ extracted netlist (`layout/merge.tcl`).
 
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`.
 
-CPU time of each bench on this revision, single-threaded ngspice with KLU (`signoff sim`, schematic):
+`.ci/run` on a clean clone of ae0c809 with an empty HOME, on 8 cores, took 30.2 minutes of wall time and
+158 CPU-minutes, and ended SIGNOFF OPEN for `signoff/pa.toml` (18 of 22 rows met, the four others not built
+yet and on the pending list) and SIGNOFF PASS for `signoff/pa_core.toml`. For 25 of those minutes a
+two-run crossings job shared the machine, so the wall time is above what CI alone takes, but the 30-minute
+aim is not shown to be met and stands in `signoff/pending`.
+
+Time of each run in that CI run, single-threaded ngspice, with 8 to 10 runs sharing the 8 cores (power and
+sparam print their own CPU seconds; the others are wall time of the run and so read high):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 76 s | 75 s | 75 s | 87 s |
-| trim, 20 mismatch samples at tt | 27.8 min in all | | | |
-| system | 116 s | 114 s | 113 s | 131 s |
-| power (27 C search, then 1 to 3 four-level runs) | 206 s, 1 run | 334 s, 2 runs | 507 s, 3 runs | 239 s, 1 run |
-| sparam (27 C search, then S-parameters) | 105 s | 79 s | 79 s | 84 s |
+| trim | 160 s | 157 s | 176 s | 207 s |
+| trim, one of the 20 mismatch samples at tt | 176 to 192 s | | | |
+| trim_iref_open | 173 s | | 190 s | |
+| system | 305 s | 276 s | 328 s | 326 s |
+| power (27 C search, then one or two four-level runs) | 372 s CPU, 1 run | 343 s CPU, 1 run | 674 s CPU, 2 runs | 714 s CPU, 2 runs |
+| sparam (27 C search, then S-parameters) | 133 s CPU | 141 s CPU | 135 s CPU | 143 s CPU |
 | startup | 16 s | | | |
+| oddmode | 199 s | 199 s | 223 s | 215 s |
+| pa_core: DRC, LVS, extraction, bench core at four corners | 5.2 min in all | | | |
 
-`.ci/run` in a clean clone with an empty HOME, on 8 cores, took 9.6 minutes of wall time and 69
-CPU-minutes, and ended SIGNOFF OPEN with 9 of the 18 rows passed and every failing row on the pending
-list. The last whole run before the arrays became one instance with `m` and the solver became KLU took
-42 minutes and 184 CPU-minutes, most of it an S-parameter run that hung until its time-out.
+`make` runs the system deck at tt, which took 218 CPU-seconds alone on the drawn core (run by `signoff
+sim`), over the 3 CPU-minutes aimed at, and is listed in `signoff/pending`.
 
 ## Documents
 
