@@ -78,9 +78,11 @@ the interstage stay within 0.3 dB to the top level, the driver compresses by 0.6
 cores set the 1 dB point. Mu stays just above 1 by construction: the amplifier's reverse gain is near
 1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
-The core current before trim is read 20 to 38 ns after power-up at the nominal code. With the drawn core it
-reads -28.0% at ss_hot, against -18.5% with the schematic core in the run before, which is not explained
-yet and is listed in `signoff/pending`. The search that follows converges at every corner.
+The core current before trim is read 20 to 38 ns after power-up at the nominal code, and with the drawn
+core in place the bias has not settled by then. At ss_hot it reads -28.0%, while a copy of the trim bench
+with the search started at 240 ns reads -15.9% at 200 to 238 ns (`signoff sim`, drawn core). The printed
+spread before trim is therefore too wide at the ss corners until the window moves, which is listed in
+`signoff/pending`. The search itself starts later and converges at every corner.
 
 The combiner analysis (bench combiner, tt, not a row) loads cores 1 and 4 with 19.41 ohm and cores 2 and
 3 with 18.14 ohm differential, for a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum
