@@ -259,3 +259,32 @@ the interstage secondaries were retuned from 0.515 to 0.45 nH, and the gate stra
 Q enough for 400 ohm, not 200, across the driver's drains. The cores now see 23 to 25 ohm at their own
 drains, and the 1 dB point at ss_hot fell from 25.5 to 24.5 dBm, 0.46 dB over the specification's 24 dBm
 and 0.04 dB short of the plan's 24.5 dBm budget (``signoff sim power``, extracted core).
+
+Band at the crossings of passives and transistors
+-------------------------------------------------
+
+The small-signal band misses at three crossings (``make crossings``, drawn core, ``doc/crossings.rst``).
+Each gate tank holds a MIM share so that it stays tuned with drive, and the driver's tank is narrow, so the
+10% that the MIM moves with the passives moves the response by 2 to 3% while the transistors' capacitance
+does not follow. Three attempts are recorded, each judged by the ripple at the four corners first:
+
+1. 400 to 800 ohm across each core's gates. The worst corner ripple fell only from 1.33 to 0.94 dB, and
+   at 400 ohm the 1 dB point at ss_hot fell by 1.4 dB, because the driver has to feed the resistors.
+2. 200 ohm across the driver's drains with the interstage retuned. The worst corner ripple was 0.84 dB
+   (ff_cold), but the crossings gave 1.49 dB (ff_hot_low), 2.11 dB (ss_hot_bcs) and 1.47 dB
+   (ff_cold_wcs), with 16.77 dB of least gain at ss_hot_bcs.
+3. The gate straps' loss with 400 ohm across the driver's drains and the interstage retuned again. The
+   worst corner ripple is 0.61 dB, and the crossings give 1.21, 1.88 and 1.27 dB, with 17.17 dB of least
+   gain at ss_hot_bcs, the best figures so far.
+
+A tank whose MIM share follows the transistors, or a broader driver tank bought with more driver current,
+is the next step. The three crossings stand in ``signoff/pending``.
+
+Spread before trim read too early
+---------------------------------
+
+With the drawn core in place the trim bench printed -28.0% at ss_hot before trim, against -18.5% with
+the schematic core. The bench reads that current 20 to 38 ns after power-up, and the drawn core's DAC
+nets, with their wiring, have not settled by then: a copy of the bench with the search started at 240 ns
+reads -15.9% at 200 to 238 ns. The search starts later and is not affected. The window is still to move
+(``signoff/pending``), and the system deck shares the die's timing, so both move together.
