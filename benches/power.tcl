@@ -51,8 +51,8 @@ proc main {} {
     puts [format "iq_27c_code_error_pct = %.2f" [expr {100.0 * ($iq / 200.0 - 1.0)}]]
     foreach pin $pins index {1 2 3 4} { puts "pin_level${index}_dbm = $pin" }
 
-    # gain of each stage at the chain's own levels, core 1 standing for the four
-    power::stages_main [list -data [file join [deck::environment SIGNOFF_DIR] stages.txt] -pins $pins \
+    # gain of each stage at the chain's own levels, core 1 with its straps and leads standing for the four
+    power::stages_main [list -data $data -pins $pins \
         -frequency $frequency -stages {{balun emf driver_in} {driver driver_in driver_out}
         {interstage driver_out core_in} {core core_in core_out} {combiner core_out out}}]
 

@@ -34,12 +34,11 @@ let idd = -i(Vsupply)
 set wr_singlescale
 set wr_vecnames
 let vdie = v(vdd)
-wrdata power.txt out idd vdie
 let emf = v(emf)
 let driver_in = v(xtop.dinp) - v(xtop.dinn)
 let driver_out = v(xtop.doutp) - v(xtop.doutn)
 let core_in = v(xtop.g1p) - v(xtop.g1n)
 let core_out = v(xtop.o1p) - v(xtop.o1n)
-wrdata stages.txt emf driver_in driver_out core_in core_out out
+wrdata power.txt out idd vdie emf driver_in driver_out core_in core_out
 .endc
 .end

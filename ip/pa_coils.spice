@@ -199,7 +199,8 @@ XRDD dp dn vss rppd w=4u l=5.9u
 * tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The driver's gate capacitance nearly
 * doubles as a gate swings from 0.5 to 1.0 V, which detuned a tank tuned by the gates alone and compressed
 * the input by 1.1 dB at 4 dBm. 1.94 pF of MIM across the gates holds about half of the tank's capacitance,
-* so the tank stays tuned with drive. The primary is tuned by 2.6 pF of MIM to a match better than -17 dB.
+* so the tank stays tuned with drive. The primary is tuned by 2.6 pF of MIM to a match near -18 dB at
+* 2.45 GHz.
 .param bal_lp=0.58n bal_ls=0.565n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
 .param bal_lsh={bal_ls / (2 * (1 + bal_khalf))}
 .param bal_rp={2 * 3.14159265 * bal_f * bal_lp / bal_q}
