@@ -28,8 +28,9 @@ Driver gain against its 1 dB point
 A driver large enough for a 21 dBm 1 dB point into the interstage presents about 3 pF of differential input
 capacitance, which the input balun must resonate, and the gain of the chain drops as the driver grows.
 We settled on 3500 um a side with a 4000 um cascode at 35 mA idle: 12.9 dB of gain and a 21.0 dBm 1 dB
-point into 20 ohm. At ss_hot the driver still compresses below 15 dBm, and its drain swing leaves less than
-0.6 V across the input device (pending for the corner work).
+point into 20 ohm. At ss_hot the driver still compressed below 15 dBm, and its drain swing left less than
+0.6 V across the input device. The chain's own compression turned out to sit in the gate tanks, not in the
+driver's size (see the note on gate tanks below).
 
 Coil dot convention in the first block benches
 ----------------------------------------------
@@ -203,7 +204,8 @@ Gain and band on the drawn core
 The core and driver were rewritten as their drawn fingers, one kit device a finger with the drawn junction
 areas. Each finger then carries its own gate resistance, and the unit cell extracted from layout showed
 4.5% more gate capacitance and less than half the gate resistance of the schematic cell. With the higher Q
-the chain's response moved to 2.30 GHz with 2.1 dB of ripple. The tanks were retuned against the merged
+the chain's response moved to 2.30 GHz with 2.1 dB of ripple (bench sparam at tt at a fixed code, schematic
+core in finger form). The tanks were retuned against the merged
 extraction of the drawn core, and the interstage primaries grew from 1.25 to 2 nH, which doubles the
 driver's load and gains about 2 dB. The driver's tank then spanned too narrow a band for the MIM's 10% at
 the ss and ff corners (1.33 dB of ripple at ss_cold), so a resistor across the driver's drains lowers its
@@ -227,7 +229,7 @@ threshold when cold, so the gates were still 67 mV low 500 ns after enable. The 
 on VG, and an inverter pair switches its cascode gate between VDD and VSS. VG moves 23 to 28 mV at enable
 and is flat within 0.04 mV by the first strobe 70 ns later. At ss_hot the step after the MSB was still 3
 LSB from its final value 30 ns after the two largest DAC branches changed hands, so that step now takes 5
-clock cycles.
+clock cycles. All these figures come from bench trim (``signoff sim``, schematic core).
 
 A wrong search raised no fail
 -----------------------------
@@ -235,7 +237,7 @@ A wrong search raised no fail
 A search that ended inside the range on wrong decisions raised no fail. The search now ends with two more
 strobes, which must read low at the final code and high at the code plus one. The logic bench has a
 comparator that answers one strobe late, one stuck after the MSB and one inverted on its last bits, and each
-must end with fail. With the check taken out the bench counts 20 failures.
+must end with fail. With the check taken out the bench counts 20 failures (``make logic``, Icarus).
 
 Mismatch that m does not average
 --------------------------------
@@ -246,7 +248,9 @@ instance's current by about 2.5% at 0.45 um. Every core side and bias diode is o
 kept that whole error. The replica is now eight separate cells, two on each core's VG, so it sees the sum
 of the four cores and their diodes, DACs and distribution mirrors drop out. The 20 samples now spread from
 -1.81% to +2.19%. The comparator's offset (1.78 mV one sigma, 0.45% of the sum) was left as it is, since
-the whole spread fits the 5% at three sigma.
+the whole spread fits the 5% at three sigma. These figures come from bench trim at tt with 20 samples and
+from short DC runs of the bias path with one device group's mismatch left on (``signoff sim``, schematic
+core). The whole run on the drawn core gives -1.60% to +2.82%.
 
 Straps and leads that the extraction cannot see
 -----------------------------------------------
@@ -288,3 +292,28 @@ the schematic core. The bench reads that current 20 to 38 ns after power-up, and
 nets, with their wiring, have not settled by then: a copy of the bench with the search started at 240 ns
 reads -15.9% at 200 to 238 ns. The search starts later and is not affected. The window is still to move
 (``signoff/pending``), and the system deck shares the die's timing, so both move together.
+
+Drawing the core
+----------------
+
+Six failures met while drawing and extracting pa_core (``signoff run signoff/pa_core.toml`` and
+``signoff extract``, drawn core):
+
+- LVS found 240 NMOS groups against 32, because each cell's node between input and cascode was local to
+  the cell. The nodes are now strung per column on Metal3 and the columns joined by buses.
+- Three dummy slots in the first DAC plan shared the reference gate, and LVS counted them as extra PMOS.
+  The 381 units now sit in a point-symmetric plan around the reference that needs no dummies.
+- Devices contacted at one end of the gate failed the pSD enclosure rules, because the implant missed the
+  far end. Gates are now contacted at both ends.
+- Via1 boxes 0.19 um tall produced no cut, so the gates floated in LVS. The script now draws 0.2 um vias
+  on a 0.21 um Metal1 pad.
+- KLU stopped at the first step of the core bench's transient on the unmerged extraction ("timestep too
+  small"), and dropping capacitors under 1 fF let it run. The drawn core's own configuration uses the
+  default solver, which is as fast there.
+- DAC channel tracks that ran to the array's far edge put 0.7 to 1.35 pF on each branch net, and the
+  system bench then raised fail (code 80). Tracks that stop at their last stub cut branch0 from 0.74 to
+  0.07 pF, and the search ends on code 79 without fail.
+
+The extracted core's output resistance at idle reads -665 ohm differential at tt, against +915 ohm for the
+schematic (bench core). Mu and the odd-mode bench on the whole chain stay met at every corner with it, so
+it is recorded here and not mended.
