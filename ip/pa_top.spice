@@ -1,6 +1,13 @@
 * PSCT power amplifier, analog top level
 * Decks include this file and ip/pa_coils.spice; the blocks come from their own files.
 
+* core straps and leads
+* Estimated from the drawn core, which the capacitance-only extraction cannot see. Drains: the
+* TopMetal2 straps, 0.063 ohm a side at 2.45 GHz with skin effect and 0.04 nH, and 134 um of 16 um
+* TopMetal2 lead to the primary, 0.069 nH. Gates: the Metal5 straps, 0.38 ohm a side, and 134 um of
+* Metal5 lead to the secondary, 0.073 nH. The model's block benches use the same figures.
+.param strap_rdrain=0.063 strap_ldrain=0.11n strap_rgate=0.38 strap_lgate=0.073n
+
 .subckt pa_top rfin rfout vdd vss vddd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_en cmp_clk
 + cmp_out iref
 
@@ -13,43 +20,39 @@ XCORE2 d2p d2n i2p i2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
 XCORE3 d3p d3n i3p i3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
 XCORE4 d4p d4n i4p i4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
 
-* core straps and leads
-* Estimated from the drawn core, which the capacitance-only extraction cannot see. Drains: the
-* TopMetal2 straps, 0.063 ohm a side at 2.45 GHz with skin effect and 0.04 nH, and 134 um of 16 um
-* TopMetal2 lead to the primary, 0.069 nH. Gates: the Metal5 straps, 0.38 ohm a side, and 134 um of
-* Metal5 lead to the secondary, 0.073 nH.
-Rdrain1p d1p dl1p 0.063
-Ldrain1p dl1p o1p 0.11n
-Rdrain1n d1n dl1n 0.063
-Ldrain1n dl1n o1n 0.11n
-Rgate1p g1p gl1p 0.38
-Lgate1p gl1p i1p 0.073n
-Rgate1n g1n gl1n 0.38
-Lgate1n gl1n i1n 0.073n
-Rdrain2p d2p dl2p 0.063
-Ldrain2p dl2p o2p 0.11n
-Rdrain2n d2n dl2n 0.063
-Ldrain2n dl2n o2n 0.11n
-Rgate2p g2p gl2p 0.38
-Lgate2p gl2p i2p 0.073n
-Rgate2n g2n gl2n 0.38
-Lgate2n gl2n i2n 0.073n
-Rdrain3p d3p dl3p 0.063
-Ldrain3p dl3p o3p 0.11n
-Rdrain3n d3n dl3n 0.063
-Ldrain3n dl3n o3n 0.11n
-Rgate3p g3p gl3p 0.38
-Lgate3p gl3p i3p 0.073n
-Rgate3n g3n gl3n 0.38
-Lgate3n gl3n i3n 0.073n
-Rdrain4p d4p dl4p 0.063
-Ldrain4p dl4p o4p 0.11n
-Rdrain4n d4n dl4n 0.063
-Ldrain4n dl4n o4n 0.11n
-Rgate4p g4p gl4p 0.38
-Lgate4p gl4p i4p 0.073n
-Rgate4n g4n gl4n 0.38
-Lgate4n gl4n i4n 0.073n
+* core straps and leads, per side (the parameters above the subcircuit)
+Rdrain1p d1p dl1p {strap_rdrain}
+Ldrain1p dl1p o1p {strap_ldrain}
+Rdrain1n d1n dl1n {strap_rdrain}
+Ldrain1n dl1n o1n {strap_ldrain}
+Rgate1p g1p gl1p {strap_rgate}
+Lgate1p gl1p i1p {strap_lgate}
+Rgate1n g1n gl1n {strap_rgate}
+Lgate1n gl1n i1n {strap_lgate}
+Rdrain2p d2p dl2p {strap_rdrain}
+Ldrain2p dl2p o2p {strap_ldrain}
+Rdrain2n d2n dl2n {strap_rdrain}
+Ldrain2n dl2n o2n {strap_ldrain}
+Rgate2p g2p gl2p {strap_rgate}
+Lgate2p gl2p i2p {strap_lgate}
+Rgate2n g2n gl2n {strap_rgate}
+Lgate2n gl2n i2n {strap_lgate}
+Rdrain3p d3p dl3p {strap_rdrain}
+Ldrain3p dl3p o3p {strap_ldrain}
+Rdrain3n d3n dl3n {strap_rdrain}
+Ldrain3n dl3n o3n {strap_ldrain}
+Rgate3p g3p gl3p {strap_rgate}
+Lgate3p gl3p i3p {strap_lgate}
+Rgate3n g3n gl3n {strap_rgate}
+Lgate3n gl3n i3n {strap_lgate}
+Rdrain4p d4p dl4p {strap_rdrain}
+Ldrain4p dl4p o4p {strap_ldrain}
+Rdrain4n d4n dl4n {strap_rdrain}
+Ldrain4n dl4n o4n {strap_ldrain}
+Rgate4p g4p gl4p {strap_rgate}
+Lgate4p gl4p i4p {strap_lgate}
+Rgate4n g4n gl4n {strap_rgate}
+Lgate4n gl4n i4n {strap_lgate}
 XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
 
 * bias and trim
