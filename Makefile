@@ -35,6 +35,7 @@ unit:
 	tclsh tests/test_sparam.tcl
 	tclsh tests/test_ringdown.tcl
 	tclsh tests/test_merge.tcl
+	$(MAKE) --no-print-directory model-test
 
 # drawn core, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -69,6 +70,23 @@ signoff: rtl layout extraction
 	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: unit signoff
+
+# real-number model of the amplifier for the radio's chip simulations, with its sweep top
+MODEL_BUILD := $(BUILD)/model
+
+.PHONY: model model-test
+model: $(MODEL_BUILD)/pa_model_sweep.vvp
+
+$(MODEL_BUILD)/pa_model_sweep.vvp: model/pa_model.sv model/pa_model_sweep.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(MODEL_BUILD)/pa_model_tb.vvp: model/pa_model.sv tests/model/pa_model_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+model-test: $(MODEL_BUILD)/pa_model_sweep.vvp $(MODEL_BUILD)/pa_model_tb.vvp
+	tclsh tests/model/run.tcl $(MODEL_BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,66 @@
+// Known-answer testbench of pa_model on the tt row of tests/cases/model_params.txt.
+`timescale 1ns / 1ps
+
+module pa_model_tb;
+
+  real vin = 0.0;
+  real vout, idd;
+  int  checks = 0;
+  int  failures = 0;
+
+  pa_model dut (.vin(vin), .vout(vout), .idd(idd));
+
+  // Relative error against the expected value, absolute where zero is expected. 1e-6 is far below what a
+  // factor of 2 in any gain or a swapped sign moves.
+  task automatic check(input string name, input real got, input real want);
+    real error = (want == 0.0) ? got : (got - want) / want;
+    checks++;
+    if (error > 1e-6 || error < -1e-6 || got != got) begin
+      failures++;
+      $display("FAIL %-22s %.12g, expected %.12g", name, got, want);
+    end else begin
+      $display("ok   %-22s %.12g", name, got);
+    end
+  endtask
+
+  task automatic drive(input string name, input real level, input real want_vout, input real want_idd);
+    vin = level;
+    #1;
+    check({name, " vout"}, vout, want_vout);
+    check({name, " idd"}, idd, want_idd);
+  endtask
+
+  // Expected outputs of the tt row (gain_drive 4, vsat_drive 2, p_drive 1, gain_core 3, vsat_core 2.5,
+  // p_core 2, r_core 12.5, eta 0.8, currents 0.035, 0.012, 0.05, 0.021, 0.004). With these values
+  //   vg   = 4a / sqrt(1 + (2a)^2)
+  //   vd   = 3 vg / (1 + (1.2 vg)^4)^(1/4)
+  //   vout = sign(vin) sqrt(100 * 0.8 * 4 / 25) vd = sign(vin) sqrt(12.8) vd
+  //   idd  = 0.239 + 0.012 vg + 0.084 vd
+  // and the constants below are these expressions worked out to 14 digits with bc.
+  initial begin
+    // no drive: quiescent currents only
+    drive("zero", 0.0, 0.0, 0.239);
+
+    // small signal: vout is sqrt(12.8) * 12 * vin to within 1e-11
+    drive("small signal", 1e-6, 4.29325051679101e-5, 0.239001055999999998);
+    drive("small", 1e-3, 0.0429324192975457, 0.240055997887873);
+
+    // x1 exactly at vsat_drive: vg = sqrt(2), vd = 3 sqrt(2) / 9.2944^(1/4)
+    drive("drive at vsat", 0.5, 8.69332463093280, 0.460078643413487);
+
+    // deep compression: vg = 200 / sqrt(10001)
+    drive("deep compression", 50.0, 8.87810361204333, 0.471445253562053);
+
+    // negative envelope keeps its sign, the current does not
+    drive("negative at vsat", -0.5, -8.69332463093280, 0.460078643413487);
+    drive("negative small", -1e-3, -0.0429324192975457, 0.240055997887873);
+
+    // back to rest, so nothing is held from the last sample
+    drive("zero again", 0.0, 0.0, 0.239);
+
+    $display("pa_model_tb: %0d checks, %0d failures", checks, failures);
+    if (failures != 0) $fatal(1, "pa_model_tb: %0d failures", failures);
+    $finish(0);
+  end
+
+endmodule
