@@ -29,12 +29,18 @@ $(BUILD)/logic/pa_trim_tb.vvp: rtl/pa_trim.sv tests/logic/pa_trim_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# trim logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl $(BUILD)/flow
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	tclsh tests/test_power.tcl
 	tclsh tests/test_sparam.tcl
 	tclsh tests/test_ringdown.tcl
 	tclsh tests/test_merge.tcl
+	tclsh tests/test_rapp.tcl
 	$(MAKE) --no-print-directory model-test
 
 # drawn core, from the kit's device generators
@@ -66,7 +72,7 @@ $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/pa_core.gds layout/merge.t
 layout-picture: $(BUILD)/layout/pa_core.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< doc/layout.png
 
-signoff: rtl layout extraction
+signoff: rtl model layout extraction
 	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: unit signoff

@@ -24,9 +24,11 @@ Atrimin4 dti4 low_bit
 Atrimin5 dti5 low_bit
 Atrimin6 dti6 low_bit
 Atrimin7 dti7 low_bit
+Areadload dreadload low_bit
+Areadshift dreadshift low_bit
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pa_trim.vvp"]
-Alogic [dclk drst dstart dcmp dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dsearch]
-+ [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 do7 do6 do5 do4 do3 do2 do1 do0 ddone dfail dsen dcclk] trim_logic
+Alogic [dclk drst dstart dcmp dti7 dti6 dti5 dti4 dti3 dti2 dti1 dti0 dsearch dreadload dreadshift]
++ [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 do7 do6 do5 do4 do3 do2 do1 do0 ddone dfail dsen dcclk dread] trim_logic
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 Aout [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dsen dcclk ddone dfail]
 + [a7 a6 a5 a4 a3 a2 a1 a0 asen acclk adone afail] logic_out

@@ -1,10 +1,9 @@
 // Quiescent-current trim controller of the power amplifier.
-// A search asserts sense_en, waits for the bias to settle, and then tests one DAC bit per step from the MSB down:
-// the bit is set, the DAC is given time to settle, the comparator is clocked once, and the bit is cleared again
-// when the replica current exceeds the reference (cmp high). We then check that the result brackets the
-// reference, with cmp low at the code and high at the code plus one, and end with sense_en low, the code held and
-// done high. fail rises when the check disagrees or the result sits at either end of the range; search = 0 passes
-// trim_in to the DACs.
+// A search asserts sense_en and tests one DAC bit per comparator strobe from the MSB down, then checks that the
+// result brackets the reference (cmp low at the code, high at the code plus one) and raises fail if it does not
+// or if the result sits at either end of the range. The result (code_out, done, fail) is held from the end of
+// the search until the next start or reset, and the tester reads it in parallel or bit-serially on read_data,
+// fail first, then done and the code from its MSB. With search low the DACs take trim_in.
 `timescale 1ns / 1ps
 
 module pa_trim #(
@@ -19,12 +18,15 @@ module pa_trim #(
   input  logic       cmp,
   input  logic [7:0] trim_in,
   input  logic       search,
+  input  logic       read_load,
+  input  logic       read_shift,
   output logic [7:0] code,
   output logic [7:0] code_out,
   output logic       done,
   output logic       fail,
   output logic       sense_en,
-  output logic       cmp_clk
+  output logic       cmp_clk,
+  output logic       read_data
 );
 
   typedef enum logic [2:0] {IDLE, SETTLE, DAC_WAIT, STROBE, DECIDE, FINISH} state_t;
@@ -44,6 +46,10 @@ module pa_trim #(
   logic [1:0]             start_sync;
   logic                   start_seen;
   logic [7:0]             decided;
+  logic [1:0]             load_sync;
+  logic [1:0]             shift_sync;
+  logic                   shift_seen;
+  logic [9:0]             frame;
 
   // start comes from the tester, so it is synchronised and taken on its rising edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -77,6 +83,7 @@ module pa_trim #(
       long_wait     <= 1'b0;
       sense_en      <= 1'b0;
       cmp_clk       <= 1'b0;
+      code_out      <= NOMINAL_CODE;
       done          <= 1'b0;
       fail          <= 1'b0;
     end else begin
@@ -164,6 +171,7 @@ module pa_trim #(
 
         FINISH: begin
           sense_en <= 1'b0;
+          code_out <= result;
           done     <= 1'b1;
           fail     <= bracket_wrong || (result == 8'h00) || (result == 8'hFF);
           phase    <= SEARCHING;
@@ -175,10 +183,29 @@ module pa_trim #(
     end
   end
 
-  // code to the DACs and readout
-  always_comb begin
-    code     = search ? trial : trim_in;
-    code_out = trial;
+  // code to the DACs
+  assign code = search ? trial : trim_in;
+
+  // Serial readout. read_load and read_shift come from the tester, so they are synchronised like start. The
+  // frame follows the result register while read_load is high, and shifts by one bit on each rising edge of
+  // read_shift after that.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      load_sync  <= 2'b00;
+      shift_sync <= 2'b00;
+      shift_seen <= 1'b0;
+      frame      <= '0;
+    end else begin
+      load_sync  <= {load_sync[0], read_load};
+      shift_sync <= {shift_sync[0], read_shift};
+      shift_seen <= shift_sync[1];
+      if (load_sync[1])
+        frame <= {fail, done, code_out};
+      else if (shift_sync[1] & ~shift_seen)
+        frame <= {frame[8:0], 1'b0};
+    end
   end
+
+  assign read_data = frame[9];
 
 endmodule

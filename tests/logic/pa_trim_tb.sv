@@ -9,8 +9,10 @@ module pa_trim_tb;
   logic       cmp;
   logic [7:0] trim_in = 8'd0;
   logic       search = 1'b1;
+  logic       read_load = 1'b0;
+  logic       read_shift = 1'b0;
   logic [7:0] code, code_out;
-  logic       done, fail, sense_en, cmp_clk;
+  logic       done, fail, sense_en, cmp_clk, read_data;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -71,13 +73,36 @@ module pa_trim_tb;
   endtask
 
   task automatic count_unknown(input string when);
-    logic [27:0] outputs;
-    outputs = {code, code_out, done, fail, sense_en, cmp_clk};
-    for (int i = 0; i < 28; i++)
+    logic [28:0] outputs;
+    outputs = {code, code_out, done, fail, sense_en, cmp_clk, read_data};
+    for (int i = 0; i < 29; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown_outputs++;
         $display("UNKNOWN output bit %0d %s", i, when);
       end
+  endtask
+
+  // Tester readout: load, then one strobe for each bit after the first. Each level is held four clock cycles
+  // to cover the two-stage synchroniser and the edge detector.
+  task automatic read_serial(output logic [9:0] frame);
+    @(negedge clk) read_load = 1'b1;
+    repeat (4) @(negedge clk);
+    read_load = 1'b0;
+    repeat (4) @(negedge clk);
+    frame[9] = read_data;
+    for (int i = 8; i >= 0; i--) begin
+      read_shift = 1'b1;
+      repeat (4) @(negedge clk);
+      read_shift = 1'b0;
+      repeat (4) @(negedge clk);
+      frame[i] = read_data;
+    end
+  endtask
+
+  task automatic check_frame(input string what, input logic [9:0] want);
+    logic [9:0] frame;
+    read_serial(frame);
+    check($sformatf("%s: serial frame %b, expected %b", what, frame, want), frame === want);
   endtask
 
   // want_code < 0 takes any code, for a faulty comparator whose result is not defined
@@ -126,6 +151,7 @@ module pa_trim_tb;
     #1 count_unknown("during reset");
     check("nominal code in reset", code == 8'd78);
     check("sense_en low in reset", sense_en === 1'b0);
+    check("read_data low in reset", read_data === 1'b0);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     @(negedge clk) count_unknown("after reset");
@@ -154,6 +180,55 @@ module pa_trim_tb;
       run_search($sformatf("inverted bits %4.2f", gains[i]), gains[i], INVERTED_BITS, -1, 1'b1);
     end
 
+    // result held while the mode pins move
+    begin
+      logic [7:0] held;
+      run_search("gain 1.14 held", 1.14, HEALTHY, expected_code(1.14), 1'b0);
+      held = code_out;
+      for (int i = 0; i < 24; i++) begin
+        @(negedge clk);
+        search  = i[0] ^ i[2];
+        trim_in = 8'(i * 37 + 11);
+        #1;
+        check($sformatf("hold step %0d: code_out", i), code_out == held);
+        check($sformatf("hold step %0d: done and fail", i), done === 1'b1 && fail === 1'b0);
+        check($sformatf("hold step %0d: DAC code", i), code == (search ? held : trim_in));
+      end
+      search = 1'b1;
+
+      // A second search on another die. Until it ends, code_out keeps the first result, while done and fail
+      // read low from the start.
+      begin
+        int   waited;
+        logic dac_moved;
+        waited    = 0;
+        dac_moved = 1'b0;
+        die_gain  = 0.80;
+        @(negedge clk) start = 1'b1;
+        repeat (4) @(negedge clk);
+        start = 1'b0;
+        check("second start: done low", done === 1'b0);
+        while (!done && waited < 400) begin
+          check($sformatf("second search cycle %0d: code_out held", waited), code_out == held);
+          check($sformatf("second search cycle %0d: fail low", waited), fail === 1'b0);
+          if (code != held) dac_moved = 1'b1;
+          @(negedge clk);
+          waited++;
+        end
+        check("second search: DAC moved away from the held code", dac_moved);
+        check("second search: done", done === 1'b1);
+        check("second search: new code", code_out == expected_code(0.80) && code_out != held);
+        $display("case %-20s code %3d then %3d", "hold across a start", held, code_out);
+      end
+    end
+
+    // serial readout of a good die (code 127 at gain 0.80) and of a failed search
+    check_frame("readout of a good die", {1'b0, 1'b1, 8'(expected_code(0.80))});
+    run_search("stuck high readout", 1.00, STUCK_HIGH, 0, 1'b1);
+    check_frame("readout of a failed search", {1'b1, 1'b1, 8'h00});
+    run_search("gain 1.14 readout", 1.14, HEALTHY, expected_code(1.14), 1'b0);
+    check_frame("readout of a second good die", {1'b0, 1'b1, 8'(expected_code(1.14))});
+
     // reset in the middle of a search returns the nominal code and drops sense_en
     die_gain = 1.0;
     fault = HEALTHY;
@@ -166,6 +241,29 @@ module pa_trim_tb;
     check("reset during a search: sense_en low", sense_en === 1'b0);
     check("reset during a search: done low", done === 1'b0);
     @(negedge clk) rst_n = 1'b1;
+
+    // Reset in the middle of a readout clears the frame, and the next readout gives the reset result. Code 238
+    // puts a one on read_data after two strobes, so the reset has a high bit to clear.
+    run_search("gain 0.55 readout", 0.55, HEALTHY, expected_code(0.55), 1'b0);
+    @(negedge clk) read_load = 1'b1;
+    repeat (4) @(negedge clk);
+    read_load = 1'b0;
+    repeat (2) begin
+      read_shift = 1'b1;
+      repeat (4) @(negedge clk);
+      read_shift = 1'b0;
+      repeat (4) @(negedge clk);
+    end
+    check("readout before reset: code bit 7 out", read_data === 1'b1);
+    read_shift = 1'b1;
+    rst_n = 1'b0;
+    #1 count_unknown("reset during a readout");
+    check("reset during a readout: read_data low", read_data === 1'b0);
+    repeat (4) @(negedge clk);
+    check("reset during a readout: read_data held low", read_data === 1'b0);
+    read_shift = 1'b0;
+    rst_n = 1'b1;
+    check_frame("readout after reset", {1'b0, 1'b0, 8'd78});
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
