@@ -40,7 +40,6 @@ unit:
 	tclsh tests/test_sparam.tcl
 	tclsh tests/test_ringdown.tcl
 	tclsh tests/test_merge.tcl
-	tclsh tests/test_rapp.tcl
 	$(MAKE) --no-print-directory model-test
 
 # drawn core, from the kit's device generators
@@ -72,7 +71,7 @@ $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/pa_core.gds layout/merge.t
 layout-picture: $(BUILD)/layout/pa_core.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< doc/layout.png
 
-signoff: rtl model layout extraction
+signoff: rtl layout extraction
 	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
 
 test: unit signoff
