@@ -1,0 +1,302 @@
+#!/usr/bin/env tclsh
+# Model bench: the model's parameters from block runs at the corner, the model over four drive levels, and
+# the whole chain on the same levels
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here deck.tcl]
+source [file join $here .. meas power.tcl]
+source [file join $here .. meas rapp.tcl]
+
+set frequency 2.45e9
+set omega [expr {2.0 * acos(-1.0) * $frequency}]
+set small_signal -20
+
+# block drive levels, available power in dBm; the first is small-signal
+set block_levels {-20 0 2 4 6 8 10}
+set block_cycles 30
+set block_settle 15
+
+# complex numbers as {re im}
+namespace eval complex {}
+proc complex::add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc complex::scale {a k} { list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}] }
+proc complex::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc complex::inverse {a} {
+    lassign $a ar ai
+    set magnitude [expr {$ar * $ar + $ai * $ai}]
+    if {$magnitude == 0.0} { error "inverse of zero" }
+    list [expr {$ar / $magnitude}] [expr {-$ai / $magnitude}]
+}
+proc complex::abs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+
+proc figure_pair {figures name} {
+    list [deck::figure $figures ${name}_re] [deck::figure $figures ${name}_im]
+}
+
+# amplitudes of some columns and means of others over each level's measured cycles
+proc block_levels {path amplitude_columns mean_columns count} {
+    global frequency block_cycles block_settle
+    set columns [concat $amplitude_columns $mean_columns]
+    set rows [power::read_table $path [concat time $columns]]
+    set period [expr {1.0 / $frequency}]
+    set result {}
+    for {set level 0} {$level < $count} {incr level} {
+        set start [expr {($level * $block_cycles + $block_settle) * $period}]
+        set stop [expr {$start + ($block_cycles - $block_settle - 1) * $period}]
+        set entry {}
+        set index 1
+        foreach column $amplitude_columns {
+            lappend entry [power::fundamental $rows $index $frequency $start $stop]
+            incr index
+        }
+        foreach column $mean_columns {
+            lappend entry [power::mean $rows $index $start $stop]
+            incr index
+        }
+        lappend result $entry
+    }
+    return $result
+}
+
+proc dbm_to_vin {pin} { expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $pin / 10.0))} }
+
+# The combiner's coupled-inductor analysis with the four cores driven in phase. The core's drain capacitance
+# is left out here, because the extracted core in the core block carries its own.
+proc combiner_share {} {
+    global omega
+    set figures [deck::run model_combiner "Combiner analysis for the model" [deck::header] \
+        [deck::body benches/combiner.sp [list {^\.param cdrain=.*$} ".param cdrain=0"]]]
+    set admittance {0.0 0.0}
+    foreach core {1 2 3 4} {
+        set impedance [list [deck::figure $figures load_core${core}_ohm] [deck::figure $figures reactance_core${core}_ohm]]
+        set admittance [complex::add $admittance [complex::scale [complex::inverse $impedance] 0.25]]
+    }
+    lassign $admittance conductance susceptance
+    if {$conductance <= 0.0} { error "the combiner presents no resistive load" }
+    set efficiency [expr {[deck::figure $figures efficiency_pct] / 100.0}]
+    if {!($efficiency > 0.0 && $efficiency <= 1.0)} { error "combiner efficiency $efficiency out of range" }
+
+    # parallel form at the core's straps: a centre-tapped feed coil and, if the port is capacitive, a capacitor
+    if {$susceptance < 0.0} {
+        set feed [expr {-1.0 / ($omega * $susceptance)}]
+        set capacitance 0
+    } else {
+        set feed 20e-9
+        set capacitance [expr {($susceptance + 1.0 / ($omega * $feed)) / $omega}]
+    }
+    return [dict create rload [expr {1.0 / $conductance}] lfeed $feed cload $capacitance eta $efficiency \
+        loss_db [deck::figure $figures loss_db]]
+}
+
+# series R, L and C of a source impedance at the carrier; C also blocks the centre tap's DC
+proc series_source {impedance} {
+    global omega
+    lassign $impedance resistance reactance
+    if {$resistance <= 0.0} { error "the driver's share of the primary has no positive resistance: $impedance" }
+    if {$reactance >= 0.0} {
+        set capacitance 1e-9
+        set inductance [expr {($reactance + 1.0 / ($omega * $capacitance)) / $omega}]
+    } else {
+        set inductance 1e-12
+        set capacitance [expr {1.0 / ($omega * ($omega * $inductance - $reactance))}]
+    }
+    return [list $resistance $inductance $capacitance]
+}
+
+proc level_params {prefix values} {
+    set line ".param"
+    set index 0
+    foreach value $values {
+        append line " $prefix$index=$value"
+        incr index
+    }
+    return $line
+}
+
+set model_columns {gain_drive expand_drive vexp_drive vsat_drive p_drive gain_core vsat_core p_core r_core eta
+    i_drive k_drive i_core k_core i_other}
+
+proc write_parameters {path corner parameters} {
+    set header "corner"
+    set row $corner
+    foreach name $::model_columns {
+        append header " $name"
+        append row " [format %.6g [dict get $parameters $name]]"
+    }
+    deck::write_file $path "# pa_model parameters fitted by benches/model.tcl from the block runs at this corner\n$header\n$row\n"
+}
+
+# the model over the given levels: {pin pout idd_ma} per level
+proc model_levels {parameters_file corner pins} {
+    set sweep [file join $deck::project build model pa_model_sweep.vvp]
+    if {![file exists $sweep]} { error "the model is not built: $sweep (make model)" }
+    set output [exec vvp -n $sweep +pa_model_params=$parameters_file +pa_model_corner=$corner \
+        +levels=[join $pins ,] 2>@1]
+    set levels {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^model_level pin_dbm=(\S+) pout_dbm=(\S+) gain_db=\S+ idd_ma=(\S+)$} $line all pin pout idd]} {
+            lappend levels [list $pin $pout $idd]
+        }
+    }
+    if {[llength $levels] != [llength $pins]} { error "the model printed [llength $levels] levels for [llength $pins]:\n$output" }
+    return $levels
+}
+
+proc chain_run {code pins} {
+    lassign $pins pin1 pin2 pin3 pin4
+    set body [deck::body benches/power_run.sp [list \
+        {^\.param bit7=.*$} [deck::code_bits $code] \
+        {^\.param pin1=.*$} ".param pin1=$pin1 pin2=$pin2 pin3=$pin3 pin4=$pin4"]]
+    deck::run power "Whole chain at the corner" [deck::header] $body
+}
+
+# Block runs at the given trim code and the fits, which write the corner's parameter table into the run
+# folder and return its path.
+proc fit_model {code corner} {
+    global omega block_levels
+    set folder [deck::environment SIGNOFF_DIR]
+    set bits [deck::code_bits $code]
+
+    # combiner share and the core's admittances at idle
+    set share [combiner_share]
+    dict with share {}
+    puts [format "combiner_eta = %.4f" $eta]
+    puts [format "combiner_loss_db = %.3f" $loss_db]
+    puts [format "core_load_ohm = %.3f" $rload]
+    set load [list {^\.param rload=.*$} ".param rload=$rload lfeed=$lfeed cload=$cload"]
+    set idle [deck::run model_core_ac "Core admittances at idle" [deck::header] \
+        [deck::body benches/model_core_ac.sp [concat [list {^\.param bit7=.*$} $bits] $load]]]
+    set gate [figure_pair $idle ygate]
+    set primary [figure_pair $idle yprimary]
+    set transfer [figure_pair $idle transfer]
+    lassign $gate conductance susceptance
+    if {$conductance <= 0.0 || $susceptance <= 0.0} { error "the core's gate admittance $gate is not a lossy capacitance" }
+    set rgate [expr {1.0 / $conductance}]
+    set cgate [expr {$susceptance / $omega}]
+    puts [format "core_gate_ohm = %.2f" $rgate]
+    puts [format "core_gate_pf = %.4f" [expr {$cgate * 1e12}]]
+
+    # driver into the interstage, each core's gates as their admittance at idle
+    set drive [deck::run model_drive "Driver into the interstage" [deck::header] \
+        [deck::body benches/model_drive.sp [list {^\.param bit7=.*$} $bits \
+            {^\.param rgate=.*$} ".param rgate=$rgate cgate=$cgate"]]]
+    set drive_levels [block_levels [file join $folder model_drive.txt] gate {idrive ibias} \
+        [llength $block_levels]]
+    set drive_points {}
+    set drive_current {}
+    set bias_current 0.0
+    foreach pin $block_levels level $drive_levels {
+        lassign $level vgate idrive ibias
+        lappend drive_points [list [dbm_to_vin $pin] $vgate]
+        lappend drive_current [list $vgate $idrive]
+        set bias_current [expr {$bias_current + $ibias / [llength $block_levels]}]
+    }
+
+    # The core's source is the driver's share of the primary: with four like cores in phase, each
+    # transformer sees the rest of the primary network at four times its impedance.
+    set rest [complex::add [figure_pair $drive ydrain] [complex::scale $primary -4.0]]
+    set source [complex::scale [complex::inverse $rest] 4.0]
+    lassign [series_source $source] rsource lsource csource
+    puts [format "core_source_ohm = %.2f" [lindex $source 0]]
+    puts [format "core_source_reactance_ohm = %.2f" [lindex $source 1]]
+    set gain_to_gate [complex::abs [complex::multiply $transfer \
+        [complex::inverse [complex::add {1.0 0.0} [complex::multiply $source $primary]]]]]
+
+    # core levels that cover the gate swings of the driver block, with the top one 2 dB beyond
+    set emfs {}
+    foreach point $drive_points { lappend emfs [format %.6g [expr {[lindex $point 1] / $gain_to_gate}]] }
+    lset emfs end [format %.6g [expr {[lindex $emfs end] * pow(10.0, 2.0 / 20.0)}]]
+    set core [deck::run model_core "One core into its share of the combiner" [deck::header] \
+        [deck::body benches/model_core.sp [concat [list {^\.param bit7=.*$} $bits] $load [list \
+            {^\.param rsource=.*$} ".param rsource=$rsource lsource=$lsource csource=$csource" \
+            {^\.param emf0=.*$} [level_params emf $emfs]]]]]
+    set core_levels [block_levels [file join $folder model_core.txt] {drain gate} icore \
+        [llength $emfs]]
+
+    # The core's input is the gate swing that the linear gate load would show, which is what the driver
+    # block gives; at the small-signal level the two agree.
+    set gate_ratio [expr {[lindex $core_levels 0 1] / [lindex $emfs 0]}]
+    puts [format "core_gate_per_emf = %.5f" $gate_ratio]
+    puts [format "core_gate_per_emf_ac = %.5f" $gain_to_gate]
+    set core_points {}
+    set core_current {}
+    foreach emf $emfs level $core_levels {
+        lassign $level vdrain vgate icore
+        lappend core_points [list [expr {$emf * $gate_ratio}] $vdrain]
+        lappend core_current [list $vdrain $icore]
+    }
+
+    # fits
+    set drive_fit [rapp::fit_expanding $drive_points]
+    set core_fit [rapp::fit $core_points]
+    lassign [rapp::line $drive_current] i_drive k_drive
+    lassign [rapp::line $core_current] i_core k_core
+    set parameters [dict create \
+        gain_drive [dict get $drive_fit gain] expand_drive [dict get $drive_fit expand] \
+        vexp_drive [dict get $drive_fit vexp] vsat_drive [dict get $drive_fit vsat] p_drive [dict get $drive_fit p] \
+        gain_core [dict get $core_fit gain] vsat_core [dict get $core_fit vsat] p_core [dict get $core_fit p] \
+        r_core $rload eta $eta i_drive $i_drive k_drive $k_drive i_core $i_core k_core $k_core i_other $bias_current]
+    foreach name $::model_columns {
+        puts [format "%s = %.6g" $name [dict get $parameters $name]]
+    }
+    puts [format "fit_drive_error_db = %.4f" [dict get $drive_fit error_db]]
+    puts [format "fit_core_error_db = %.4f" [dict get $core_fit error_db]]
+    set table [file join $folder model_parameters.txt]
+    write_parameters $table $corner $parameters
+    return $table
+}
+
+proc main {} {
+    global frequency small_signal
+    set corner [deck::environment SIGNOFF_CORNER]
+    set folder [deck::environment SIGNOFF_DIR]
+    lassign [deck::trim_at_27] code trim
+    puts "code_27c = $code"
+    set table [fit_model $code $corner]
+
+    # The model's own 1 dB point on a fine grid places the chain's three large levels, 2 dB apart on even
+    # powers as in the power bench, so that one transistor run brackets it.
+    set grid {}
+    for {set pin -20} {$pin <= 16} {incr pin} { lappend grid $pin }
+    lassign [power::p1db [model_levels $table $corner $grid]] grid_pin_1db
+    set first [expr {2 * int(floor(($grid_pin_1db - 1.0) / 2.0))}]
+    set large [list $first [expr {$first + 2}] [expr {$first + 4}]]
+
+    for {set run 0} {$run < 3} {incr run} {
+        set pins [concat $small_signal $large]
+        chain_run $code $pins
+        lassign [power::levels [file join $folder power.txt] $pins $frequency 15 25 50.0] chain
+        set shift [power::level_shift $chain]
+        if {$shift == 0} break
+        puts stderr "model bench: levels $large do not bracket the chain's 1 dB point, moved by $shift dB"
+        set moved {}
+        foreach pin $large { lappend moved [expr {$pin + $shift}] }
+        set large $moved
+    }
+    foreach pin $pins index {1 2 3 4} { puts "pin_level${index}_dbm = $pin" }
+    lassign [power::p1db $chain] chain_pin chain_pout chain_gain
+    lassign [power::p1db [model_levels $table $corner $pins]] model_pin model_pout model_gain
+    foreach level [model_levels $table $corner $pins] index {1 2 3 4} {
+        puts [format "model_pout_level${index}_dbm = %.3f" [lindex $level 1]]
+    }
+    foreach level $chain index {1 2 3 4} {
+        puts [format "chain_pout_level${index}_dbm = %.3f" [lindex $level 1]]
+    }
+    puts [format "gain_model_db = %.3f" $model_gain]
+    puts [format "gain_chain_db = %.3f" $chain_gain]
+    puts [format "p1db_model_dbm = %.3f" $model_pout]
+    puts [format "p1db_chain_dbm = %.3f" $chain_pout]
+    puts [format "p1db_error_db = %.3f" [expr {$model_pout - $chain_pout}]]
+    puts [format "cpu_s = %.1f" $deck::cpu_seconds]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch main message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+}
