@@ -1,8 +1,9 @@
 // Envelope-domain real-number model of the PSCT power amplifier for chip simulations of the radio.
 // Each envelope sample passes through two Rapp AM-AM stages, the driver with its interstage and then one
-// core, and the combiner sums the power of four equal cores into 50 ohm. The supply current follows the
-// gate and drain swings. Phase (AM-PM), memory and frequency response are not modelled, and the parameters
-// are one corner's row of a table that the model reads at time 0.
+// core, and the combiner sums the power of four equal cores into 50 ohm. The driver's gain first expands,
+// as class AB does, before its Rapp curve compresses it. The supply current follows the gate and drain
+// swings. Phase (AM-PM), memory and frequency response are not modelled, and the parameters are one
+// corner's row of a table that the model reads at time 0.
 `timescale 1ns / 1ps
 
 package pa_model_text;
@@ -64,16 +65,16 @@ module pa_model #(
 
   import pa_model_text::*;
 
-  localparam int COLUMNS = 13;
+  localparam int COLUMNS = 15;
 
   // parameters of the corner
-  real gain_drive, vsat_drive, p_drive;
+  real gain_drive, expand_drive, vexp_drive, vsat_drive, p_drive;
   real gain_core, vsat_core, p_core;
   real r_core, eta;
   real i_drive, k_drive, i_core, k_core, i_other;
 
   // internal envelope, kept visible for the fitting bench
-  real a, s, x1, vg, x2, vd, pout;
+  real a, s, u, x1, vg, x2, vd, pout;
 
   string param_file;
   string corner;
@@ -88,12 +89,20 @@ module pa_model #(
     return vsat / (1.0 + (vsat / x) ** (2.0 * p)) ** (1.0 / (2.0 * p));
   endfunction
 
+  // Part of the driver's gain rise reached at a linear swing, swing^2 / (swing^2 + vexp^2). Above vexp it is
+  // written with vexp / swing so that a huge swing cannot give inf / inf.
+  function automatic real expansion(input real swing, input real vexp);
+    if (swing <= vexp) return swing ** 2 / (swing ** 2 + vexp ** 2);
+    return 1.0 / (1.0 + (vexp / swing) ** 2);
+  endfunction
+
   task automatic evaluate;
     a = (vin < 0.0) ? -vin : vin;
     s = (vin > 0.0) ? 1.0 : (vin < 0.0) ? -1.0 : 0.0;
 
     // driver and interstage
-    x1 = gain_drive * a;
+    u  = gain_drive * a;
+    x1 = u * (1.0 + expand_drive * expansion(u, vexp_drive));
     vg = rapp(x1, vsat_drive, p_drive);
 
     // one core
@@ -112,35 +121,39 @@ module pa_model #(
   function automatic string column_name(input int column);
     case (column)
       0:  return "gain_drive";
-      1:  return "vsat_drive";
-      2:  return "p_drive";
-      3:  return "gain_core";
-      4:  return "vsat_core";
-      5:  return "p_core";
-      6:  return "r_core";
-      7:  return "eta";
-      8:  return "i_drive";
-      9:  return "k_drive";
-      10: return "i_core";
-      11: return "k_core";
+      1:  return "expand_drive";
+      2:  return "vexp_drive";
+      3:  return "vsat_drive";
+      4:  return "p_drive";
+      5:  return "gain_core";
+      6:  return "vsat_core";
+      7:  return "p_core";
+      8:  return "r_core";
+      9:  return "eta";
+      10: return "i_drive";
+      11: return "k_drive";
+      12: return "i_core";
+      13: return "k_core";
       default: return "i_other";
     endcase
   endfunction
 
   task automatic set_column(input int column, input real value);
     case (column)
-      0:  gain_drive = value;
-      1:  vsat_drive = value;
-      2:  p_drive    = value;
-      3:  gain_core  = value;
-      4:  vsat_core  = value;
-      5:  p_core     = value;
-      6:  r_core     = value;
-      7:  eta        = value;
-      8:  i_drive    = value;
-      9:  k_drive    = value;
-      10: i_core     = value;
-      11: k_core     = value;
+      0:  gain_drive   = value;
+      1:  expand_drive = value;
+      2:  vexp_drive   = value;
+      3:  vsat_drive   = value;
+      4:  p_drive      = value;
+      5:  gain_core    = value;
+      6:  vsat_core    = value;
+      7:  p_core       = value;
+      8:  r_core       = value;
+      9:  eta          = value;
+      10: i_drive      = value;
+      11: k_drive      = value;
+      12: i_core       = value;
+      13: k_core       = value;
       default: i_other = value;
     endcase
   endtask
@@ -231,6 +244,9 @@ module pa_model #(
 
   task automatic check_physical;
     if (gain_drive <= 0.0) $fatal(1, "pa_model: corner %s: gain_drive %g must be positive", corner, gain_drive);
+    if (expand_drive < 0.0)
+      $fatal(1, "pa_model: corner %s: expand_drive %g is negative", corner, expand_drive);
+    if (vexp_drive <= 0.0) $fatal(1, "pa_model: corner %s: vexp_drive %g must be positive", corner, vexp_drive);
     if (vsat_drive <= 0.0) $fatal(1, "pa_model: corner %s: vsat_drive %g must be positive", corner, vsat_drive);
     if (p_drive <= 0.0)    $fatal(1, "pa_model: corner %s: p_drive %g must be positive", corner, p_drive);
     if (gain_core <= 0.0)  $fatal(1, "pa_model: corner %s: gain_core %g must be positive", corner, gain_core);

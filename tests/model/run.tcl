@@ -36,11 +36,13 @@ proc params {file {corner tt}} {
     list +pa_model_params=[file join $cases $file] +pa_model_corner=$corner
 }
 
-# known answers of the model
+# known answers of the model, without and with the driver's gain expansion
 foreach file {model_params.txt model_params_reordered.txt} {
-    lassign [run_vvp $bench {*}[params $file]] status output
-    set ok [expr {$status == 0 && [regexp {pa_model_tb: 16 checks, 0 failures} $output]}]
-    report "bench on $file" $ok "exit $status\n$output"
+    foreach {corner checks} {tt 16 expand 26} {
+        lassign [run_vvp $bench {*}[params $file $corner]] status output
+        set ok [expr {$status == 0 && [regexp "pa_model_tb: $checks checks, 0 failures" $output]}]
+        report "bench on $file, $corner" $ok "exit $status\n$output"
+    }
 }
 
 # Sweep one table and compare each printed line with {pin pout gain current}, to the 1e-4 that its four
@@ -97,10 +99,13 @@ set errors {
     {"eta above one"      sweep {model_eta_above_one.txt}    0     "eta 1.2 is outside (0, 1]"}
     {"zero gain"          sweep {model_zero_gain.txt}        0     "gain_core 0 must be positive"}
     {"negative current"   sweep {model_negative_current.txt} 0     "i_other -0.004 is negative"}
-    {"short row"          sweep {model_short_row.txt}        0     "13 fields where the header has 14"}
+    {"negative expansion" sweep {model_negative_expansion.txt} 0   "expand_drive -0.5 is negative"}
+    {"zero vexp"          sweep {model_zero_vexp.txt}        0     "vexp_drive 0 must be positive"}
+    {"short row"          sweep {model_short_row.txt}        0     "15 fields where the header has 16"}
     {"duplicate corner"   sweep {model_duplicate_corner.txt} 0     "corner tt already given on line 3"}
     {"no parameter file"  sweep {}                           0     "no parameter file"}
     {"bench, missing row" bench {model_params.txt sf}        {}    "has no row for corner sf"}
+    {"bench, no answers"  bench {model_params.txt ff}        {}    "no known answers for corner ff"}
     {"no levels"          sweep {model_params.txt}           {}    "no levels"}
     {"garbled level"      sweep {model_params.txt}           0,abc "level 'abc' is not a number"}
     {"empty level"        sweep {model_params.txt}           0,,3  "empty level in '0,,3'"}

@@ -15,29 +15,36 @@ transistor benches and read from a table at time 0.
 
 With a = |vin| and s = sign(vin):
 
-    x1 = gain_drive * a     vg = x1 / (1 + (x1 / vsat_drive)^(2 p_drive))^(1 / (2 p_drive))
+    u  = gain_drive * a     x1 = u * (1 + expand_drive * u^2 / (u^2 + vexp_drive^2))
+    vg = x1 / (1 + (x1 / vsat_drive)^(2 p_drive))^(1 / (2 p_drive))
     x2 = gain_core * vg     vd = x2 / (1 + (x2 / vsat_core)^(2 p_core))^(1 / (2 p_core))
     pout = eta * 4 * vd^2 / (2 * r_core)     vout = s * sqrt(2 * 50 * pout)
     idd = i_drive + k_drive * vg + 4 * (i_core + k_core * vd) + i_other
 
 Each stage is Rapp's AM-AM curve. The first is the driver with its interstage, and vg is the differential
-peak voltage at a core's gates. The second is one core, and vd is its differential peak drain voltage into
+peak voltage at a core's gates. The class-AB driver's gain rises by about 1 dB before it compresses, which
+Rapp's curve alone cannot follow, so its linear swing u is expanded to x1 first. The gain rises by the
+fraction expand_drive at large signal, and half of that rise is reached at u = vexp_drive. For example,
+expand_drive = 0.12 gives about 1 dB, and x1 = 1.06 u at u = vexp_drive. With expand_drive = 0 the driver
+is Rapp's curve alone. The second is one core, and vd is its differential peak drain voltage into
 r_core, the differential load that each core sees. The combiner adds the power of four equal cores with
-efficiency eta. The signals vg, vd and pout can be read in the instance by hierarchical name.
+efficiency eta. The signals u, x1, vg, vd and pout can be read in the instance by hierarchical name.
 
 ## Parameter table
 
 The table is text with one row per corner. Its first line that is not blank or a comment is the header,
-which names the columns. Its first column is `corner`, and the other thirteen can come in any order.
+which names the columns. Its first column is `corner`, and the other fifteen can come in any order.
 Anything after `#` on a line is a comment, and the file should say in a comment which generator wrote it.
 
     # written by <generator>
-    corner gain_drive vsat_drive p_drive gain_core vsat_core p_core r_core eta i_drive k_drive i_core k_core i_other
-    tt     4          2          1       3         2.5       2      12.5   0.8 0.035   0.012   0.05   0.021  0.004
+    corner gain_drive expand_drive vexp_drive vsat_drive p_drive gain_core vsat_core p_core r_core eta i_drive k_drive i_core k_core i_other
+    tt     4          0.12         0.5        2          1       3         2.5       2      12.5   0.8 0.035   0.012   0.05   0.021  0.004
 
 | Column | Unit | Allowed |
 |---|---|---|
 | gain_drive, gain_core | V/V | above 0 |
+| expand_drive | | 0 or more |
+| vexp_drive | V | above 0 |
 | vsat_drive, vsat_core | V | above 0 |
 | p_drive, p_core | | above 0 |
 | r_core | ohm | above 0 |
