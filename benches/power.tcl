@@ -9,8 +9,9 @@ source [file join $here .. meas power.tcl]
 set frequency 2.45e9
 set small_signal -20
 
-# first guess of the three large levels, 2 dB apart, from about 21 dB of gain and a 1 dB point near 26 dBm
-set large {4 6 8}
+# First guess of the three large levels, 2 dB apart. The last whole run put the 1 dB point between 3.1 dBm
+# in (ss_cold) and 6.0 dBm in (ss_hot), so one run brackets it at every corner.
+set large {3 5 7}
 
 # Runs beyond the first when the 1 dB point falls outside the large levels. Each moves them one step, so
 # three more runs reach 6 dB either way. A move that undoes the one before ends the search.
