@@ -80,19 +80,37 @@ proc combiner_share {} {
     set efficiency [expr {[deck::figure $figures efficiency_pct] / 100.0}]
     if {!($efficiency > 0.0 && $efficiency <= 1.0)} { error "combiner efficiency $efficiency out of range" }
 
-    # parallel form at the core's straps: a centre-tapped feed coil and, if the port is capacitive, a capacitor
+    # Parallel form at the core's straps. The core's DC current comes through the primary halves, so the feed
+    # coil carries their loss resistance, and the rest of the load is a resistor and, if the port is
+    # capacitive, a capacitor.
+    set rfeed [primary_half_resistance]
+    set loop [expr {2.0 * $rfeed}]
     if {$susceptance < 0.0} {
-        set feed [expr {-1.0 / ($omega * $susceptance)}]
+        set root [expr {1.0 - 4.0 * $susceptance * $susceptance * $loop * $loop}]
+        if {$root <= 0.0} { error "no feed coil gives the port's susceptance $susceptance S" }
+        set reactance [expr {(-1.0 + sqrt($root)) / (2.0 * $susceptance)}]
         set capacitance 0
     } else {
-        set feed 20e-9
-        set capacitance [expr {($susceptance + 1.0 / ($omega * $feed)) / $omega}]
+        set reactance [expr {$omega * 20e-9}]
+        set capacitance [expr {($susceptance + $reactance / ($loop * $loop + $reactance * $reactance)) / $omega}]
     }
-    return [dict create rload [expr {1.0 / $conductance}] lfeed $feed cload $capacitance eta $efficiency \
-        loss_db [deck::figure $figures loss_db]]
+    set feed [expr {$reactance / $omega}]
+    set remainder [expr {$conductance - $loop / ($loop * $loop + $reactance * $reactance)}]
+    if {$remainder <= 0.0} { error "the feed coil's loss alone exceeds the port's conductance" }
+    return [dict create rload [expr {1.0 / $remainder}] lfeed $feed rfeed $rfeed cload $capacitance \
+        eta $efficiency loss_db [deck::figure $figures loss_db] rcore [expr {1.0 / $conductance}]]
 }
 
-# series R, L and C of a source impedance at the carrier; C also blocks the centre tap's DC
+# loss resistance of one primary half, from the PSCT's parameters in ip/pa_coils.spice
+proc primary_half_resistance {} {
+    set text [deck::read_file [file join $deck::project ip pa_coils.spice]]
+    foreach name {psct_lp psct_qp psct_f} {
+        if {![regexp -line "^\\.param\\s.*\\m$name=(\\S+)" $text all value]} { error "ip/pa_coils.spice has no $name" }
+        set $name [string map {n e-9 g e9} $value]
+    }
+    return [expr {acos(-1.0) * $psct_f * $psct_lp / $psct_qp}]
+}
+
 proc series_source {impedance} {
     global omega
     lassign $impedance resistance reactance
@@ -166,8 +184,8 @@ proc fit_model {code corner} {
     dict with share {}
     puts [format "combiner_eta = %.4f" $eta]
     puts [format "combiner_loss_db = %.3f" $loss_db]
-    puts [format "core_load_ohm = %.3f" $rload]
-    set load [list {^\.param rload=.*$} ".param rload=$rload lfeed=$lfeed cload=$cload"]
+    puts [format "core_load_ohm = %.3f" $rcore]
+    set load [list {^\.param rload=.*$} ".param rload=$rload lfeed=$lfeed rfeed=$rfeed cload=$cload"]
     set idle [deck::run model_core_ac "Core admittances at idle" [deck::header] \
         [deck::body benches/model_core_ac.sp [concat [list {^\.param bit7=.*$} $bits] $load]]]
     set gate [figure_pair $idle ygate]
@@ -239,7 +257,7 @@ proc fit_model {code corner} {
         gain_drive [dict get $drive_fit gain] expand_drive [dict get $drive_fit expand] \
         vexp_drive [dict get $drive_fit vexp] vsat_drive [dict get $drive_fit vsat] p_drive [dict get $drive_fit p] \
         gain_core [dict get $core_fit gain] vsat_core [dict get $core_fit vsat] p_core [dict get $core_fit p] \
-        r_core $rload eta $eta i_drive $i_drive k_drive $k_drive i_core $i_core k_core $k_core i_other $bias_current]
+        r_core $rcore eta $eta i_drive $i_drive k_drive $k_drive i_core $i_core k_core $k_core i_other $bias_current]
     foreach name $::model_columns {
         puts [format "%s = %.6g" $name [dict get $parameters $name]]
     }

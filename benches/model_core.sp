@@ -6,13 +6,15 @@ Model block: one extracted core into its share of the combiner, driven through i
 * trim code, the core's load at its combiner port in parallel form, the source's series impedance and
 * the EMF of each level (differential, volts peak), set by the bench script
 .param bit7=0 bit6=1 bit5=0 bit4=0 bit3=1 bit2=1 bit1=1 bit0=1
-.param rload=19 lfeed=2n cload=0.1p
+.param rload=19 lfeed=2n rfeed=0.53 cload=0.1p
 .param rsource=100 lsource=1n csource=1n
 .param emf0=0.01 emf1=0.1 emf2=0.2 emf3=0.3 emf4=0.4 emf5=0.5 emf6=0.6
 .param f0=2.45g period={1 / f0} level={30 * period}
 
-* supplies: the core alone on vdd, the bias and its other outputs' loads apart
-Vcore vdd 0 {vdd}
+* supplies: the core alone on vdd behind its share of the bond wire's 20 mohm, the bias and its other
+* outputs' loads apart
+Vcore supply 0 {vdd}
+Rsupply supply vdd 80m
 Vbias vbias 0 {vdd}
 Vlogic vddd 0 {vddd}
 
@@ -70,8 +72,10 @@ Rdrainp d1p dlp {strap_rdrain}
 Ldrainp dlp o1p {strap_ldrain}
 Rdrainn d1n dln {strap_rdrain}
 Ldrainn dln o1n {strap_ldrain}
-Lfeedp o1p vdd {lfeed / 2}
-Lfeedn vdd o1n {lfeed / 2}
+Lfeedp o1p feedp {lfeed / 2}
+Rfeedp feedp vdd {rfeed}
+Rfeedn vdd feedn {rfeed}
+Lfeedn feedn o1n {lfeed / 2}
 Rload o1p o1n {rload}
 Cload o1p o1n {cload}
 

@@ -5,10 +5,12 @@ Model block: one core's gate admittance and its interstage transformer's primary
 
 * trim code, and the core's load at its combiner port in parallel form, set by the bench script
 .param bit7=0 bit6=1 bit5=0 bit4=0 bit3=1 bit2=1 bit1=1 bit0=1
-.param rload=19 lfeed=2n cload=0.1p
+.param rload=19 lfeed=2n rfeed=0.53 cload=0.1p
 
-* supplies: the core alone on vdd, the bias and its other outputs' loads apart
-Vcore vdd 0 {vdd}
+* supplies: the core alone on vdd behind its share of the bond wire's 20 mohm, the bias and its other
+* outputs' loads apart
+Vcore supply 0 {vdd}
+Rsupply supply vdd 80m
 Vbias vbias 0 {vdd}
 Vlogic vddd 0 {vddd}
 
@@ -55,8 +57,10 @@ Rdrainp d1p dlp {strap_rdrain}
 Ldrainp dlp o1p {strap_ldrain}
 Rdrainn d1n dln {strap_rdrain}
 Ldrainn dln o1n {strap_ldrain}
-Lfeedp o1p vdd {lfeed / 2}
-Lfeedn vdd o1n {lfeed / 2}
+Lfeedp o1p feedp {lfeed / 2}
+Rfeedp feedp vdd {rfeed}
+Rfeedn vdd feedn {rfeed}
+Lfeedn feedn o1n {lfeed / 2}
 Rload o1p o1n {rload}
 Cload o1p o1n {cload}
 
