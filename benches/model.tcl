@@ -88,7 +88,7 @@ proc combiner_share {} {
     if {$susceptance < 0.0} {
         set root [expr {1.0 - 4.0 * $susceptance * $susceptance * $loop * $loop}]
         if {$root <= 0.0} { error "no feed coil gives the port's susceptance $susceptance S" }
-        set reactance [expr {(-1.0 + sqrt($root)) / (2.0 * $susceptance)}]
+        set reactance [expr {(-1.0 - sqrt($root)) / (2.0 * $susceptance)}]
         set capacitance 0
     } else {
         set reactance [expr {$omega * 20e-9}]
