@@ -72,8 +72,13 @@ $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/pa_core.gds layout/merge.t
 layout-picture: $(BUILD)/layout/pa_core.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< doc/layout.png
 
+# The configurations run side by side, each into its own log, so that the short one fills the cores that
+# the long one's last runs leave idle.
 signoff: rtl model layout extraction
-	@set -e; for config in $(CONFIG_RUNS); do signoff run $$config; done
+	@pids=(); for config in $(CONFIG_RUNS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIG_RUNS); do cat $(BUILD)/signoff-$$(basename $$config .toml).log; done; exit $$status
 
 test: unit signoff
 

@@ -317,3 +317,46 @@ Six failures met while drawing and extracting pa_core (``signoff run signoff/pa_
 The extracted core's output resistance at idle reads -665 ohm differential at tt, against +915 ohm for the
 schematic (bench core). Mu and the odd-mode bench on the whole chain stay met at every corner with it, so
 it is recorded here and not mended.
+
+The real-number model
+---------------------
+
+The model's parameters come from two block runs at each corner (bench model): the driver into the
+interstage, with each core's gates as their admittance at idle, and one extracted core driven through one
+interstage transformer from the driver's share of the primary network, into its share of the combiner.
+Three failures met on the way, each found by running bench model at the four corners with ``signoff sim``
+(drawn core extracted, other blocks schematic):
+
+- Rapp's curve alone could not follow the driver block. The class-AB driver's gain rises by about 1 dB
+  before it compresses (at tt, +1.0 dB at 4 dBm in), so the fit ran to its largest smoothness with 0.71 dB
+  of rms error, and the model's 1 dB point fell 1.33 dB below the chain's at tt. A gain-expansion term ahead
+  of the driver's Rapp curve (columns expand_drive and vexp_drive) brought the fit's error to 0.01 to
+  0.04 dB at every corner.
+- The core block first drew its DC current through an ideal feed coil, and the model then put the 1 dB
+  point 0.3 to 0.6 dB above the chain's at tt, ss_hot and ss_cold. In the chain each core's current comes
+  through the PSCT primary halves, whose 0.53 ohm of loss drops about 50 mV at the 1 dB point, and through
+  the bond wire. The block's feed coil now carries the halves' loss resistance, and its supply its share of
+  the bond wire, which lowered the core's saturation amplitude by 4% at tt. The model's 1 dB point then sat
+  within -0.33 to +0.35 dB of the chain's.
+- A load that also matched the combiner port's third-harmonic susceptance, with a capacitor from each
+  drain to ground, moved the errors the wrong way (+0.64 dB at ss_hot) and changed the core's small-signal
+  gain at ff_cold by 0.55 dB, so the capacitors to ground coupled into the core's common mode. The load
+  matches the port at the carrier only.
+
+The remaining error comes from the cores not being alike in the chain. At ff_cold core 1 compresses 0.6 dB
+less than the block's core at 7 dBm in, while the output grows 0.6 dB less than core 1's drain voltage,
+so the outer and inner cores, with their different loads and phases, share the compression unevenly. The
+model holds four equal cores, which its limits state.
+
+Trim logic for production
+-------------------------
+
+- ``code_out`` followed the moving trial register, so a read during a search showed half-decided codes,
+  and a second start lost the first result. A result register now takes the code, done and fail when a
+  search ends and is cleared only by reset, and a new start clears done and fail but keeps the code.
+- The flow script found no antenna count, because the router's antenna report is an empty file when no net
+  fails. The count now comes from the routing log, and the report must still exist.
+- Run with an empty HOME, the flow's tools wrote ``.klayout`` and ``.local`` there. The script gives them a
+  folder inside the run folder.
+- The platform reads the ABC clock period from a variable named ``clk_period`` or a literal ``-period`` in
+  the SDC, so a clock variable of another name gave ABC 0 ps. The SDC uses ``clk_period``.
