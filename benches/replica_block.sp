@@ -15,7 +15,7 @@ Iref iref 0 4m
 Ven sen 0 PWL(0 {vdd} 20u {vdd} 20.1u 0)
 Ren sen sense_enh 1k
 
-X1 vg vg vg vg iref sense_enh vrep vref vddr 0 pa_replica
+X1 vg vg vg vg 0 0 0 0 iref sense_enh vrep vref vddr 0 pa_replica
 
 * same replica with its drain straight at VDD, as a core idles
 XMI1 ncas vg 0 0 sg13_hv_nmos w=768u l=0.45u ng=64

@@ -18,7 +18,16 @@ save i(Vsupply) v(icore) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone
 tran 1n 0.7u
 let icore = v(icore)
 let isupply = -i(Vsupply)
-meas tran iq_untrimmed avg icore from=20n to=38n
+
+* current before trim
+* The logic's outputs are 0 at the operating point, so every run starts at code 0, and at ss_hot the cores
+* finish their step to the reset code near 44 ns. The search's first code step comes with sense_en at 66 ns,
+* so the untrimmed current is read in between. The drift is the window's second half against its first, in
+* percent of the target.
+meas tran iq_untrimmed avg icore from=48n to=64n
+meas tran iq_early avg icore from=48n to=56n
+meas tran iq_late avg icore from=56n to=64n
+
 meas tran iq_trimmed avg icore from=0.65u to=0.7u
 meas tran idd avg isupply from=0.65u to=0.7u
 meas tran done_v find v(adone) at=0.695u
@@ -79,6 +88,7 @@ let vg_kick_mv = 1e3 * vg_kick
 let target = 0.2
 let iq_error_pct = 100 * (iq_trimmed / target - 1)
 let iq_untrimmed_pct = 100 * (iq_untrimmed / target - 1)
+let iq_untrimmed_drift_pct = 100 * (iq_late - iq_early) / target
 let code_margin_lsb = code
 if 255 - code lt code_margin_lsb
   let code_margin_lsb = 255 - code
@@ -94,6 +104,7 @@ echo "fail = $&fail"
 echo "iq_untrimmed_ma = $&iq_untrimmed_ma"
 echo "iq_trimmed_ma = $&iq_trimmed_ma"
 echo "iq_untrimmed_pct = $&iq_untrimmed_pct"
+echo "iq_untrimmed_drift_pct = $&iq_untrimmed_drift_pct"
 echo "iq_error_pct = $&iq_error_pct"
 echo "code_margin_lsb = $&code_margin_lsb"
 echo "idd_ma = $&idd_ma"

@@ -1,20 +1,20 @@
 * pa_replica: 1/50 cascode replica of the four cores with matched rppd sense resistors
-.subckt pa_replica vg1 vg2 vg3 vg4 iref sense_enh vrep vref vdd vss
+.subckt pa_replica vg1 vg2 vg3 vg4 source1 source2 source3 source4 iref sense_enh vrep vref vdd vss
 
 * replica input cells
 * Eight of the cores' own cells against their 400, two on each core's VG, so the replica follows the sum of the
 * four cores and their diodes, DACs and distribution mirrors drop out of the trim error. The gates stay on VG
 * and sense_enh switches the cascode, because a switch in series with the gates passed VG far too slowly at
 * ss_cold. The cells are separate instances since the kit draws its 3 nm length mismatch once per instance,
-* whatever m is.
-XMR1 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
-XMR2 ncas vg1 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
-XMR3 ncas vg2 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
-XMR4 ncas vg2 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
-XMR5 ncas vg3 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
-XMR6 ncas vg3 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
-XMR7 ncas vg4 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
-XMR8 ncas vg4 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
+* whatever m is. Each pair's sources leave on a port of their own, which pa_top returns to that core's VSS.
+XMR1 ncas vg1 source1 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
+XMR2 ncas vg1 source1 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 1
+XMR3 ncas vg2 source2 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
+XMR4 ncas vg2 source2 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 2
+XMR5 ncas vg3 source3 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
+XMR6 ncas vg3 source3 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 3
+XMR7 ncas vg4 source4 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
+XMR8 ncas vg4 source4 vss sg13_hv_nmos w=96u l=0.45u ng=8 ; core input cell on core 4
 
 * cascode, gate at VDD while sensing as in the core
 XMC ndrain ncasg ncas vss sg13_hv_nmos w=144u l=0.45u ng=12 m=8 ; 8 core cascode cells

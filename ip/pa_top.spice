@@ -15,10 +15,10 @@
 XBALUN rfin dinp dinn vbd vss pa_balun
 XDRIVER doutp doutn dinp dinn vbd vdd vss pa_driver
 XSTAGE doutp doutn vdd g1p g1n vg1 g2p g2n vg2 g3p g3n vg3 g4p g4n vg4 vss pa_interstage
-XCORE1 d1p d1n i1p i1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE2 d2p d2n i2p i2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE3 d3p d3n i3p i3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
-XCORE4 d4p d4n i4p i4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss pa_core
+XCORE1 d1p d1n i1p i1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss1 pa_core
+XCORE2 d2p d2n i2p i2n vg2 ib2 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss2 pa_core
+XCORE3 d3p d3n i3p i3n vg3 ib3 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss3 pa_core
+XCORE4 d4p d4n i4p i4n vg4 ib4 th0 th1 th2 th3 th4 th5 th6 th7 vdd vss4 pa_core
 
 * core straps and leads, per side (the parameters above the subcircuit)
 Rdrain1p d1p dl1p {strap_rdrain}
@@ -55,11 +55,33 @@ Rgate4n g4n gl4n {strap_rgate}
 Lgate4n gl4n i4n {strap_lgate}
 XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
 
+* core source meshes
+* The extraction joins every source of a core at its one VSS port, so the drawn trunks are added here.
+* A core returns 54 mA at the trim target (50 mA of cells, 3.7 mA of bias and dump diodes) down ten
+* 7.8 um TopMetal1 trunks (0.018 ohm/sq) into band A, from cells 29 to 169 um away, with the top band
+* tying the trunks together. That puts the cells' mean source 0.75 mV above band A, or 14 mohm. We take
+* the die's ground as meeting band A along its whole length. Fed at the VSS pin alone, band A would add
+* another 2.2 mV.
+Rmesh1 vss1 vss 14m
+Rmesh2 vss2 vss 14m
+Rmesh3 vss3 vss 14m
+Rmesh4 vss4 vss 14m
+
 * bias and trim
 XBIAS ib1 ib2 ib3 ib4 vbd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 sense_en
 + th0 th1 th2 th3 th4 th5 th6 th7 sense_enh vdd vddd vss pa_bias
-XREPLICA vg1 vg2 vg3 vg4 iref sense_enh vrep iref vdd vss pa_replica
+XREPLICA vg1 vg2 vg3 vg4 return1 return2 return3 return4 iref sense_enh vrep iref vdd vss pa_replica
 XCOMPARATOR iref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
+
+* replica source returns
+* Each pair of replica cells returns to its own core's VSS pin, on band A at the foot of the diode column,
+* because the drawn core has no port at the diodes themselves. Every line is 41.7 squares of TopMetal1
+* (6 um wide and 250 um long, 0.75 ohm), so the pair's 1 mA drops the same 0.75 mV as the core's trunks
+* and the replica's sources follow the cells' mean. A longer route must widen to keep its squares.
+Rreturn1 return1 vss 0.75
+Rreturn2 return2 vss 0.75
+Rreturn3 return3 vss 0.75
+Rreturn4 return4 vss 0.75
 
 * supply decoupling
 * Four units of 37 pF beside the cores close their second-harmonic current on the die. The bond wire
