@@ -17,7 +17,8 @@ set num_threads=1
 save i(Vsupply) v(icore) v(rfout) v(emf) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen)
 tran 1n 0.716327u 0 1n
 let isupply = -i(Vsupply)
-meas tran iq_untrimmed avg v(icore) from=20n to=38n
+* current before trim, once the reset code has settled and before the search's first step (as bench trim)
+meas tran iq_untrimmed avg v(icore) from=48n to=64n
 meas tran iq_trimmed avg v(icore) from=0.65u to=0.7u
 meas tran idd avg isupply from=0.65u to=0.7u
 meas tran done_v find v(adone) at=0.695u
