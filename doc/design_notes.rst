@@ -288,10 +288,26 @@ Spread before trim read too early
 ---------------------------------
 
 With the drawn core in place the trim bench printed -28.0% at ss_hot before trim, against -18.5% with
-the schematic core. The bench reads that current 20 to 38 ns after power-up, and the drawn core's DAC
-nets, with their wiring, have not settled by then: a copy of the bench with the search started at 240 ns
-reads -15.9% at 200 to 238 ns. The search starts later and is not affected. The window is still to move
-(``signoff/pending``), and the system deck shares the die's timing, so both move together.
+the schematic core. It read that current 20 to 38 ns into the run. The logic's outputs are 0 at the
+operating point, so every run starts at code 0, and at ss_hot the cores finish their step to the reset
+code only near 44 ns. With the search held off, the current then stays within 0.02% of its final value up
+to 1.2 us at all four corners, and the search's first code step comes with sense_en at 66 ns. The trim and
+system benches now read 48 to 64 ns, with the start unchanged, and the trim bench prints the drift between
+the window's halves (at most 0.007%). At ss_hot it reads -15.9%, the same as a copy of the bench started at
+240 ns (bench trim, drawn core).
+
+Replica source return
+---------------------
+
+The extraction joins all of a core's sources at its VSS port, so the 0.75 mV that the TopMetal1 source
+trunks put under the cells at the trim target (ten 7.8 um trunks carrying 54 mA, at 0.018 ohm per square)
+was invisible, and the replica's sources sat on die VSS. The drawn core's only VSS port is on its source
+band at the foot of the diode column, with no port at the diodes themselves. A replica returned to that
+port through a line of no resistance trimmed one code low at tt (78, -0.50%). pa_top now holds the trunks
+as 14 mohm from each core's VSS port to die VSS, and each replica pair returns to its core's port through
+0.75 ohm of TopMetal1 (6 um wide, 250 um long), which its 1 mA drops by the same 0.75 mV. The search then
+ends on code 79 at -0.002% (bench trim, drawn core). This holds if the die's ground meets the source band
+along its length; fed at the pin alone, the band adds 2.2 mV, about 1.8% on the trimmed sum.
 
 Drawing the core
 ----------------
