@@ -115,10 +115,10 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - The replica's gate is core 1's VG but its sources sit on die VSS elsewhere; each millivolt between
        the meshes moves the trimmed sum by about 0.8%.
      - serious
-     - The replica is eight cells, two on each core's VG, each pair to be placed in its own core with its
-       source returned beside that core's bias diode; the remaining resistance is to be stated in pa_top.
-     - Rows ``iq_trimmed`` and ``iq_trimmed_mismatch``; the stated return resistance is not built yet
-       (pending).
+     - The replica is eight cells, two on each core's VG. The drawn core has one VSS port, on its source
+       band, so each pair returns there through 0.75 ohm of TopMetal1, matched to the 14 mohm of source
+       trunks that pa_top states for each core.
+     - Rows ``iq_trimmed`` and ``iq_trimmed_mismatch`` with the trunks and returns in pa_top.
    * - 14
      - Extracted RF devices carry up to 20% more gate capacitance and less gate resistance, and the
        interstage is tuned by the gate capacitance, so corners closed on the schematic would reopen.
@@ -137,18 +137,19 @@ that now covers it. A case whose covering part is not built yet says so, and sta
    * - 16
      - Fixed drive levels put a 26 dBm 1 dB point above the top level at 20 dB of gain.
      - moderate
-     - The levels move one 2 dB step at a time, at most three times, until they bracket the 1 dB point.
-     - Bench ``power`` (``level_runs``); ``tests/test_power.tcl``.
+     - The levels start at 3, 5 and 7 dBm, which bracket the 1 dB point at every corner, and move one
+       2 dB step at a time, at most three times, if they do not. The model bench uses the same levels.
+     - Benches ``power`` (``level_runs``) and ``model``; ``tests/test_power.tcl``.
    * - 17
      - The model's core block at code 78 differs from the chain's die at ff_cold (code near 38).
      - moderate
      - The model's block runs use the chain's 27 C code.
-     - Not built yet (pending, model).
+     - Row ``model_p1db`` at every corner (bench ``model``, which prints ``code_27c``).
    * - 18
      - The datasheet gave VDD before VDDD, against the trim procedure.
      - moderate
      - VDDD with or before VDD, and what happens when VDD comes first, in the procedure and datasheet.
-     - Bench ``startup`` case with VDDD at 0; the datasheet is not built yet (pending).
+     - Bench ``startup`` case with VDDD at 0; ``doc/datasheet.rst`` (power-up order, production test).
    * - 19
      - Measured: at ss_cold the search railed at code 255 with the cores 60.7% over target, because the
        replica's gate, behind a 4 um transmission gate, was still 67 mV low 500 ns after enable.
