@@ -65,7 +65,8 @@ Rgatep g1p glp {strap_rgate}
 Lgatep glp i1p {strap_lgate}
 Rgaten g1n gln {strap_rgate}
 Lgaten gln i1n {strap_lgate}
-XCORE d1p d1n i1p i1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd 0 pa_core
+XCORE d1p d1n i1p i1n vg1 ib1 th0 th1 th2 th3 th4 th5 th6 th7 vdd trunk pa_core
+Rtrunk trunk 0 {core_trunk}
 
 * drain straps and the core's share of the combiner
 Rdrainp d1p dlp {strap_rdrain}

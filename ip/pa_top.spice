@@ -7,6 +7,7 @@
 * TopMetal2 lead to the primary, 0.069 nH. Gates: the Metal5 straps, 0.38 ohm a side, and 134 um of
 * Metal5 lead to the secondary, 0.073 nH. The model's block benches use the same figures.
 .param strap_rdrain=0.063 strap_ldrain=0.11n strap_rgate=0.38 strap_lgate=0.073n
+.param core_trunk=14m
 
 .subckt pa_top rfin rfout vdd vss vddd trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sense_en cmp_clk
 + cmp_out iref
@@ -61,11 +62,11 @@ XOUT o1p o1n o2p o2n o3p o3n o4p o4n vdd rfout vss pa_output
 * 7.8 um TopMetal1 trunks (0.018 ohm/sq) into band A, from cells 29 to 169 um away, with the top band
 * tying the trunks together. That puts the cells' mean source 0.75 mV above band A, or 14 mohm. We take
 * the die's ground as meeting band A along its whole length. Fed at the VSS pin alone, band A would add
-* another 2.2 mV.
-Rmesh1 vss1 vss 14m
-Rmesh2 vss2 vss 14m
-Rmesh3 vss3 vss 14m
-Rmesh4 vss4 vss 14m
+* another 2.2 mV. The model's core block uses the same figure (parameter core_trunk, above the subcircuit).
+Rmesh1 vss1 vss {core_trunk}
+Rmesh2 vss2 vss {core_trunk}
+Rmesh3 vss3 vss {core_trunk}
+Rmesh4 vss4 vss {core_trunk}
 
 * bias and trim
 XBIAS ib1 ib2 ib3 ib4 vbd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 sense_en

@@ -26,8 +26,10 @@ The bias reference is temperature compensated, so the code found at 27 C holds f
 | Comparator | ip/pa_comparator.spice |
 | Balun, interstage, PSCT | ip/pa_coils.spice |
 | Analog top level | ip/pa_top.spice |
-| SAR trim controller | rtl/pa_trim.sv |
+| SAR trim controller with the result hold and serial readout | rtl/pa_trim.sv |
 | Drawn core, Magic script | layout/pa_core.tcl |
+| Real-number model | model/pa_model.sv |
+| Trim logic through the stock OpenROAD flow | flow/run.tcl, flow/config.mk |
 
 Every block is transistors of the kit (sg13_hv MOS, rppd and rsil resistors, cap_cmim capacitors). The
 coils are lumped coupled inductors. The core (its 100 input and 100 cascode unit cells, bias and dump
@@ -101,12 +103,16 @@ and 1.27 dB of ripple at two other crossings. They are listed in `signoff/pendin
     make layout   # the drawn core, build/layout/pa_core.gds (never committed)
     make extraction   # its merged extraction, which the benches simulate
     make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
+    make sweep    # eight-level sweep at tt on the transistors and on the model, into doc/ (outside CI)
+    make model    # the real-number model's sweep top, build/model/pa_model_sweep.vvp
+    make flow     # the trim logic through the stock OpenROAD flow, timed at its slow and fast corners
 
 `make` prints the code the search settled on, the summed core current before and after the search, the
 quiescent supply current and the gain at 2.45 GHz, from one transient of bench `system`.
 
 The project needs these tools, as installed on the chip image: ngspice with d_cosim, Icarus Verilog, Tcl,
-Python 3 with numpy and the klayout module, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with numpy and the klayout module (and matplotlib for `make sweep`), Magic, netgen, KLayout,
+Yosys, OpenROAD with OpenSTA and its stock flow under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command. `signoff`
 judges every row of the specification at every corner. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -115,7 +121,8 @@ judges every row of the specification at every corner. Its last line is the verd
 coupling eigenvalue (`meas/psct.py`), the DFT, settling, level shift and 1 dB point of the power bench
 (`meas/power.tcl`, with each stage's gain and the supply's ring), the stability factor and gain of the
 S-parameter bench (`meas/sparam.tcl`), the odd-mode ring-down (`meas/ringdown.tcl`) and the merge of the
-extracted netlist (`layout/merge.tcl`).
+extracted netlist (`layout/merge.tcl`), the Rapp fits of the model bench (`meas/rapp.tcl`), and the
+real-number model's known answers and refused parameter tables (`tests/model/`).
 `make logic` runs the self-checking trim-logic testbench with its reset test.
 
 ## Continuous integration
