@@ -1,9 +1,10 @@
 // Envelope-domain real-number model of the PSCT power amplifier for chip simulations of the radio.
 // Each envelope sample passes through two Rapp AM-AM stages, the driver with its interstage and then one
 // core, and the combiner sums the power of four equal cores into 50 ohm. The driver's gain first expands,
-// as class AB does, before its Rapp curve compresses it. The supply current follows the gate and drain
-// swings. Phase (AM-PM), memory and frequency response are not modelled, and the parameters are one
-// corner's row of a table that the model reads at time 0.
+// as class AB does, before its Rapp curve compresses it. Each stage draws its quiescent current at small
+// signal and a current that grows linearly with its swing once it conducts in class B. Phase (AM-PM),
+// memory and frequency response are not modelled, and the parameters are one corner's row of a table that
+// the model reads at time 0.
 `timescale 1ns / 1ps
 
 package pa_model_text;
@@ -113,8 +114,8 @@ module pa_model #(
     pout = eta * 4.0 * vd ** 2 / (2.0 * r_core);
     vout = s * $sqrt(2.0 * 50.0 * pout);
 
-    // supply current
-    idd = i_drive + k_drive * vg + 4.0 * (i_core + k_core * vd) + i_other;
+    // supply current, quiescent joined to class B
+    idd = $hypot(i_drive, k_drive * vg) + 4.0 * $hypot(i_core, k_core * vd) + i_other;
   endtask
 
   // table reading

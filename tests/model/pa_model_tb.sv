@@ -42,25 +42,26 @@ module pa_model_tb;
   //   vg   = 4a / sqrt(1 + (2a)^2)
   //   vd   = 3 vg / (1 + (1.2 vg)^4)^(1/4)
   //   vout = sign(vin) sqrt(100 * 0.8 * 4 / 25) vd = sign(vin) sqrt(12.8) vd
-  //   idd  = 0.239 + 0.012 vg + 0.084 vd
-  // and the constants below are these expressions worked out to 14 digits with bc.
+  //   idd  = sqrt(0.035^2 + (0.012 vg)^2) + 4 sqrt(0.05^2 + (0.021 vd)^2) + 0.004
+  // and the constants below are these expressions worked out to 15 digits with bc.
   task automatic run_tt;
-    // no drive: quiescent currents only
+    // no drive: exactly the quiescent currents, i_drive + 4 i_core + i_other
     drive("zero", 0.0, 0.0, 0.239);
 
     // small signal: vout is sqrt(12.8) * 12 * vin to within 1e-11
-    drive("small signal", 1e-6, 4.29325051679101e-5, 0.239001055999999998);
-    drive("small", 1e-3, 0.0429324192975457, 0.240055997887873);
+    drive("small signal", 1e-6, 4.29325051679101e-5, 0.239000000002573);
+    drive("small", 1e-3, 0.0429324192975457, 0.239002573047847);
 
-    // x1 exactly at vsat_drive: vg = sqrt(2), vd = 3 sqrt(2) / 9.2944^(1/4)
-    drive("drive at vsat", 0.5, 8.69332463093280, 0.460078643413487);
+    // x1 exactly at vsat_drive: vg = sqrt(2), vd = 3 sqrt(2) / 9.2944^(1/4). Both terms of each root
+    // count here, since k_drive vg is half of i_drive and k_core vd about equals i_core.
+    drive("drive at vsat", 0.5, 8.69332463093280, 0.328659629532765);
 
     // deep compression: vg = 200 / sqrt(10001)
-    drive("deep compression", 50.0, 8.87810361204333, 0.471445253562053);
+    drive("deep compression", 50.0, 8.87810361204333, 0.335314516685053);
 
     // negative envelope keeps its sign, the current does not
-    drive("negative at vsat", -0.5, -8.69332463093280, 0.460078643413487);
-    drive("negative small", -1e-3, -0.0429324192975457, 0.240055997887873);
+    drive("negative at vsat", -0.5, -8.69332463093280, 0.328659629532765);
+    drive("negative small", -1e-3, -0.0429324192975457, 0.239002573047847);
 
     // back to rest, so nothing is held from the last sample
     drive("zero again", 0.0, 0.0, 0.239);
@@ -75,26 +76,26 @@ module pa_model_tb;
     drive("zero", 0.0, 0.0, 0.239);
 
     // small signal: the gain has risen by 1.3e-4 here, far above the tolerance
-    drive("small", 1e-3, 0.0429379132187835, 0.240056133020467);
+    drive("small", 1e-3, 0.0429379132187835, 0.239002573706414);
 
     // u at vexp_drive: half the rise
-    drive("drive at vexp", 0.0625, 3.29846263058094, 0.320148705090395);
+    drive("drive at vexp", 0.0625, 3.29846263058094, 0.253665884182046);
     check_driver("drive at vexp", 0.25, 0.3125);
 
     // u at twice vexp_drive: factor 1.4, x1 = 0.7
-    drive("twice vexp", 0.125, 6.52494899097802, 0.400125819875702);
+    drive("twice vexp", 0.125, 6.52494899097802, 0.291818193827851);
     check_driver("twice vexp", 0.5, 0.7);
 
     // deep compression: x1 = 200 (1 + 20000 / 40000.0625)
-    drive("deep compression", 50.0, 8.87811082819229, 0.471446089581845);
+    drive("deep compression", 50.0, 8.87811082819229, 0.335315015907075);
     check_driver("deep compression", 200.0, 299.999843750244);
 
     // u^2 would overflow a real here: vg = 2 and vd = 6 / 34.1776^(1/4)
-    drive("beyond any drive", 1e160, 8.87811660085476, 0.471446758432647);
+    drive("beyond any drive", 1e160, 8.87811660085476, 0.335315415308690);
     check_driver("beyond any drive", 4e160, 6e160);
 
     // negative envelope expands the same way
-    drive("negative at vexp", -0.0625, -3.29846263058094, 0.320148705090395);
+    drive("negative at vexp", -0.0625, -3.29846263058094, 0.253665884182046);
     check_driver("negative at vexp", 0.25, 0.3125);
 
     drive("zero again", 0.0, 0.0, 0.239);

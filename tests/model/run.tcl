@@ -74,14 +74,15 @@ proc check_sweep {name file levels expected} {
 # -50 dBm (vin 1 mV), 3.9794 dBm (vin 0.5 V, x1 at vsat_drive) and 43.9794 dBm (vin 50 V), from the
 # bench's expected vout and idd
 check_sweep "sweep known answers" model_params.txt -50,3.979400086720376,43.979400086720376 {
-    {-50.0000 -17.344293 32.655707 240.055998}
-    {3.9794 28.783718 24.804318 460.078643}
-    {43.9794 28.966404 -15.012996 471.445254}
+    {-50.0000 -17.344293 32.655707 239.002573}
+    {3.9794 28.783718 24.804318 328.659630}
+    {43.9794 28.966404 -15.012996 335.314517}
 }
 
-# Hard limiters clip at vg = 2 and vd = 2.5, which gives 0.8 W and 0.473 A.
+# Hard limiters clip at vg = 2 and vd = 2.5, which gives 0.8 W and
+# sqrt(0.035^2 + 0.024^2) + 4 sqrt(0.05^2 + 0.0525^2) + 0.004 = 0.336438 A.
 check_sweep "sweep of hard limiters" model_params_hard.txt 43.979400086720376 {
-    {43.9794 29.030900 -14.948500 473.0000}
+    {43.9794 29.030900 -14.948500 336.438190}
 }
 
 # Error cases: each must exit non-zero with its own message, so that a case which stops for some other
@@ -99,6 +100,7 @@ set errors {
     {"eta above one"      sweep {model_eta_above_one.txt}    0     "eta 1.2 is outside (0, 1]"}
     {"zero gain"          sweep {model_zero_gain.txt}        0     "gain_core 0 must be positive"}
     {"negative current"   sweep {model_negative_current.txt} 0     "i_other -0.004 is negative"}
+    {"negative slope"     sweep {model_negative_slope.txt}   0     "k_drive -0.012 is negative"}
     {"negative expansion" sweep {model_negative_expansion.txt} 0   "expand_drive -0.5 is negative"}
     {"zero vexp"          sweep {model_zero_vexp.txt}        0     "vexp_drive 0 must be positive"}
     {"short row"          sweep {model_short_row.txt}        0     "15 fields where the header has 16"}

@@ -19,7 +19,7 @@ With a = |vin| and s = sign(vin):
     vg = x1 / (1 + (x1 / vsat_drive)^(2 p_drive))^(1 / (2 p_drive))
     x2 = gain_core * vg     vd = x2 / (1 + (x2 / vsat_core)^(2 p_core))^(1 / (2 p_core))
     pout = eta * 4 * vd^2 / (2 * r_core)     vout = s * sqrt(2 * 50 * pout)
-    idd = i_drive + k_drive * vg + 4 * (i_core + k_core * vd) + i_other
+    idd = sqrt(i_drive^2 + (k_drive * vg)^2) + 4 * sqrt(i_core^2 + (k_core * vd)^2) + i_other
 
 Each stage is Rapp's AM-AM curve. The first is the driver with its interstage, and vg is the differential
 peak voltage at a core's gates. The class-AB driver's gain rises by about 1 dB before it compresses, which
@@ -29,6 +29,13 @@ expand_drive = 0.12 gives about 1 dB, and x1 = 1.06 u at u = vexp_drive. With ex
 is Rapp's curve alone. The second is one core, and vd is its differential peak drain voltage into
 r_core, the differential load that each core sees. The combiner adds the power of four equal cores with
 efficiency eta. The signals u, x1, vg, vd and pout can be read in the instance by hierarchical name.
+
+A class-AB stage draws its quiescent current until the swing reaches about the bias, and from there its
+DC current grows about linearly with the swing, as in class B. Each stage's supply current is the root
+of the sum of squares of the two, so i_drive and i_core are the quiescent currents at zero swing and
+k_drive and k_core are the slopes in class B. With no input, idd is exactly i_drive + 4 i_core + i_other.
+In the example row below, k_core * vd reaches i_core at vd = 2.4 V, where each core draws sqrt(2) i_core
+(71 mA), and each core stays within 1% of i_core up to vd = 0.34 V.
 
 ## Parameter table
 
@@ -40,17 +47,18 @@ Anything after `#` on a line is a comment, and the file should say in a comment 
     corner gain_drive expand_drive vexp_drive vsat_drive p_drive gain_core vsat_core p_core r_core eta i_drive k_drive i_core k_core i_other
     tt     4          0.12         0.5        2          1       3         2.5       2      12.5   0.8 0.035   0.012   0.05   0.021  0.004
 
-| Column | Unit | Allowed |
-|---|---|---|
-| gain_drive, gain_core | V/V | above 0 |
-| expand_drive | | 0 or more |
-| vexp_drive | V | above 0 |
-| vsat_drive, vsat_core | V | above 0 |
-| p_drive, p_core | | above 0 |
-| r_core | ohm | above 0 |
-| eta | | above 0, at most 1 |
-| i_drive, i_core, i_other | A | 0 or more |
-| k_drive, k_core | A/V | 0 or more |
+| Column | Unit | Allowed | Meaning |
+|---|---|---|---|
+| gain_drive, gain_core | V/V | above 0 | small-signal gain of the driver (RFIN to vg) and of one core (vg to vd) |
+| expand_drive | | 0 or more | fraction by which the driver's gain rises at large signal |
+| vexp_drive | V | above 0 | driver swing u at half the rise |
+| vsat_drive, vsat_core | V | above 0 | saturated vg and vd |
+| p_drive, p_core | | above 0 | Rapp smoothness |
+| r_core | ohm | above 0 | differential load of one core |
+| eta | | above 0, at most 1 | combiner efficiency |
+| i_drive, i_core | A | 0 or more | quiescent current of the driver and of one core |
+| k_drive, k_core | A/V | 0 or more | class-B slope of the driver against vg and of one core against vd |
+| i_other | A | 0 or more | bias current, which does not follow the drive |
 
 The module parameters `PARAM_FILE` and `CORNER` (default `tt`) select the table and the row, and the
 plusargs `+pa_model_params=PATH` and `+pa_model_corner=NAME` override them. The run stops with `$fatal`
@@ -65,8 +73,8 @@ are checked only for their number of fields.
 prints one line per level:
 
     $ vvp -n build/model/pa_model_sweep.vvp +pa_model_params=tests/cases/model_params.txt +levels=-50,3.9794
-    model_level pin_dbm=-50.0000 pout_dbm=-17.3443 gain_db=32.6557 idd_ma=240.0560
-    model_level pin_dbm=3.9794 pout_dbm=28.7837 gain_db=24.8043 idd_ma=460.0786
+    model_level pin_dbm=-50.0000 pout_dbm=-17.3443 gain_db=32.6557 idd_ma=239.0026
+    model_level pin_dbm=3.9794 pout_dbm=28.7837 gain_db=24.8043 idd_ma=328.6596
 
 The levels are available input power in dBm. A level that is not a number, or a missing `+levels`, stops
 the run with a non-zero exit.
