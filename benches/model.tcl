@@ -251,8 +251,8 @@ proc fit_model {code corner} {
     # fits
     set drive_fit [rapp::fit_expanding $drive_points]
     set core_fit [rapp::fit $core_points]
-    lassign [rapp::line $drive_current] i_drive k_drive
-    lassign [rapp::line $core_current] i_core k_core
+    lassign [rapp::class_ab_current $drive_current] i_drive k_drive
+    lassign [rapp::class_ab_current $core_current] i_core k_core
     set parameters [dict create \
         gain_drive [dict get $drive_fit gain] expand_drive [dict get $drive_fit expand] \
         vexp_drive [dict get $drive_fit vexp] vsat_drive [dict get $drive_fit vsat] p_drive [dict get $drive_fit p] \

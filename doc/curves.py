@@ -3,7 +3,7 @@
 
 import argparse
 import csv
-import json
+import re
 import sys
 
 import matplotlib
@@ -44,34 +44,45 @@ def sweep_figure(sweep, output, title):
     figure.savefig(output, dpi=80)
 
 
-def trim_figure(report_path, output, title):
-    with open(report_path) as handle:
-        report = json.load(handle)
-    corners = []
-    samples = []
-    for check in report["checks"]:
-        for item in check.get("items", []):
-            name = item.get("name", "")
-            if not name.startswith("iq_trimmed"):
-                continue
-            value = item.get("value")
-            if value is None:
-                continue
-            if item.get("sample") is not None:
-                samples.append(float(value))
-            else:
-                corners.append((item.get("corner", "?"), float(value)))
-    if not corners:
-        sys.exit(f"curves: no trimmed current in {report_path}")
-    figure, axis = plt.subplots(figsize=(5.0, 3.0))
-    axis.bar([name for name, _ in corners], [value for _, value in corners], color="tab:blue", label="corners")
+def trim_figure(spec_folder, output, title):
+    """Trim code and core current after the search, per corner and mismatch sample, from a whole run."""
+    currents = {}
+    with open(f"{spec_folder}/values.csv") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in ("iq_trimmed", "iq_trimmed_mismatch"):
+                currents[row["where"]] = float(row["value"])
+    if not currents:
+        sys.exit(f"curves: no trimmed current in {spec_folder}/values.csv")
+    codes = {}
+    for where in currents:
+        log = f"{spec_folder}/trim/{where.replace(' ', '_')}/run.log"
+        try:
+            with open(log) as handle:
+                found = re.findall(r"^code = (\d+)\s*$", handle.read(), re.M)
+        except OSError:
+            sys.exit(f"curves: no trim log {log}")
+        if len(found) != 1:
+            sys.exit(f"curves: {log} does not give one code")
+        codes[where] = int(found[0])
+    corners = [where for where in currents if "sample" not in where]
+    samples = [where for where in currents if "sample" in where]
+
+    figure, (code_axis, current_axis) = plt.subplots(1, 2, figsize=(7.0, 3.0))
+    code_axis.bar(corners, [codes[where] for where in corners], color="tab:blue")
     if samples:
-        axis.plot(["tt"] * len(samples), samples, "k.", label="mismatch samples")
-    axis.axhline(5, color="tab:red", linestyle=":")
-    axis.axhline(-5, color="tab:red", linestyle=":")
-    axis.set_ylabel("Core current after trim (%)")
-    axis.legend(fontsize=8)
-    axis.set_title(title, fontsize=10)
+        code_axis.plot(["tt"] * len(samples), [codes[where] for where in samples], "k.", label="mismatch samples")
+        code_axis.legend(fontsize=8)
+    code_axis.set_ylim(0, 255)
+    code_axis.set_ylabel("Trim code")
+    current_axis.bar(corners, [currents[where] for where in corners], color="tab:blue")
+    if samples:
+        current_axis.plot(["tt"] * len(samples), [currents[where] for where in samples], "k.")
+    for limit in (-5, 5):
+        current_axis.axhline(limit, color="tab:red", linestyle=":")
+    current_axis.set_ylabel("Core current after trim (%)")
+    for axis in (code_axis, current_axis):
+        axis.grid(True, axis="y", alpha=0.3)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
@@ -79,16 +90,16 @@ def trim_figure(report_path, output, title):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", help="sweep.csv written by make sweep")
-    parser.add_argument("--report", help="report.json of a whole run")
+    parser.add_argument("--spec", help="build/signoff/pa/spec of a whole run")
     parser.add_argument("--title", default="")
     parser.add_argument("output")
     arguments = parser.parse_args()
-    if bool(arguments.sweep) == bool(arguments.report):
-        sys.exit("curves: give either --sweep or --report")
+    if bool(arguments.sweep) == bool(arguments.spec):
+        sys.exit("curves: give either --sweep or --spec")
     if arguments.sweep:
         sweep_figure(read_sweep(arguments.sweep), arguments.output, arguments.title)
     else:
-        trim_figure(arguments.report, arguments.output, arguments.title)
+        trim_figure(arguments.spec, arguments.output, arguments.title)
 
 
 if __name__ == "__main__":

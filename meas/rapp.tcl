@@ -99,29 +99,6 @@ proc rapp::fit {points} {
     return [dict create gain $gain vsat $vsat p $p error_db [rapp::error_db $gain $vsat $p $large]]
 }
 
-# Least-squares line y = offset + slope x through the points {x y}; returns {offset slope}.
-proc rapp::line {points} {
-    if {[llength $points] < 2} { error "a line needs two points, got [llength $points]" }
-    set n 0
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $points {
-        lassign $point x y
-        if {![string is double -strict $x] || ![string is double -strict $y]} { error "a point is not numeric: $point" }
-        incr n
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
-    set denominator [expr {$n * $sxx - $sx * $sx}]
-    if {$denominator == 0.0} { error "a line needs two different inputs" }
-    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
-    return [list [expr {($sy - $slope * $sx) / $n}] $slope]
-}
-
 # Rapp's curve behind a gain that rises with the swing, as a class-AB stage's does before it compresses
 proc rapp::expanding_curve {gain expand vexp vsat p x} {
     set linear [expr {$gain * $x}]
@@ -195,4 +172,29 @@ proc rapp::expanding_q_error {gain q points} {
     if {$log_p > log(50.0) || $log_p < log(0.1)} { return Inf }
     rapp::expanding_error_db $gain [expr {exp($log_expand)}] [expr {exp($log_vexp)}] [expr {exp($log_vsat)}] \
         [expr {exp($log_p)}] $points
+}
+
+# Supply current of a class-AB stage, i = sqrt(iq^2 + (k v)^2), through the points {v i} in any order. The
+# quiescent current is the lowest swing's, which must be a small-signal point, and k is the least-squares
+# fit of i^2 - iq^2 = k^2 v^2 over the others. Returns {iq k}.
+proc rapp::class_ab_current {points} {
+    if {[llength $points] < 2} { error "a current fit needs the small-signal point and one more, got [llength $points]" }
+    foreach point $points {
+        if {[llength $point] != 2} { error "a point is not a swing and current pair: $point" }
+        lassign $point v i
+        if {![string is double -strict $v] || ![string is double -strict $i]} { error "a point is not numeric: $point" }
+        if {!($v >= 0.0) || !($i > 0.0)} { error "a point has a negative swing or no current: $point" }
+    }
+    set points [lsort -real -index 0 $points]
+    set quiescent [lindex $points 0 1]
+    set numerator 0.0
+    set denominator 0.0
+    foreach point [lrange $points 1 end] {
+        lassign $point v i
+        set numerator [expr {$numerator + $v * $v * ($i * $i - $quiescent * $quiescent)}]
+        set denominator [expr {$denominator + pow($v, 4)}]
+    }
+    if {$denominator == 0.0} { error "a current fit needs a point with some swing" }
+    if {$numerator <= 0.0} { error "the current does not grow with the swing" }
+    return [list $quiescent [expr {sqrt($numerator / $denominator)}]]
 }

@@ -55,16 +55,6 @@ test fit-negative {a negative output fails} -body {
     rapp::fit {{0.001 0.008} {0.5 -2.0} {0.7 2.5}}
 } -returnCodes error -match glob -result {*not positive*}
 
-test line-known {a line through known points, slope sign kept} -body {
-    lassign [rapp::line {{0.0 0.05} {1.0 0.07} {2.0 0.09}}] offset slope
-    lassign [rapp::line {{2.0 0.01} {0.0 0.05}}] offset_down slope_down
-    list [near $offset 0.05 1e-9] [near $slope 0.02 1e-9] [near $offset_down 0.05 1e-9] [near $slope_down -0.02 1e-9]
-} -result {1 1 1 1}
-
-test line-one-point {one point gives no line} -body {
-    rapp::line {{1.0 2.0}}
-} -returnCodes error -match glob -result {a line needs two points*}
-
 # expanding curve, as the class-AB driver block gives it
 proc expanding_points {gain expand vexp vsat p inputs} {
     set result {}
@@ -93,6 +83,29 @@ test fit-expanding-none {plain Rapp points give next to no expansion and the pla
 
 test fit-expanding-garbled {a point that is not a number fails} -body {
     rapp::fit_expanding {{0.001 0.008} {0.5 x} {0.7 2.5} {0.9 2.7}}
+} -returnCodes error -match glob -result {*not numeric*}
+
+# class-AB supply current
+test current-known {quiescent current and slope of a known class-AB stage} -body {
+    set points {}
+    foreach v {0.01 0.5 1.0 2.0} { lappend points [list $v [expr {sqrt(0.05 * 0.05 + pow(0.07 * $v, 2))}]] }
+    lassign [rapp::class_ab_current $points] quiescent slope
+    list [near $quiescent [expr {sqrt(0.05 * 0.05 + pow(0.07 * 0.01, 2))}] 1e-9] [near $slope 0.07 1e-3]
+} -result {1 1}
+
+test current-factor-two {twice the slope is found as such, in either order} -body {
+    set points {}
+    foreach v {2.0 1.0 0.5 0.0} { lappend points [list $v [expr {sqrt(0.05 * 0.05 + pow(0.14 * $v, 2))}]] }
+    lassign [rapp::class_ab_current $points] quiescent slope
+    list [near $quiescent 0.05 1e-12] [near $slope 0.14 1e-9]
+} -result {1 1}
+
+test current-falling {a current that falls with the swing fails} -body {
+    rapp::class_ab_current {{0.0 0.05} {1.0 0.04} {2.0 0.03}}
+} -returnCodes error -match glob -result {*does not grow*}
+
+test current-garbled {a point that is not a number fails} -body {
+    rapp::class_ab_current {{0.0 0.05} {1.0 lots}}
 } -returnCodes error -match glob -result {*not numeric*}
 
 set failed $::tcltest::numTests(Failed)
