@@ -340,8 +340,8 @@ The real-number model
 The model's parameters come from two block runs at each corner (bench model): the driver into the
 interstage, with each core's gates as their admittance at idle, and one extracted core driven through one
 interstage transformer from the driver's share of the primary network, into its share of the combiner.
-Three failures met on the way, each found by running bench model at the four corners with ``signoff sim``
-(drawn core extracted, other blocks schematic):
+Four failures met on the way. The first three were found by running bench model at the four corners with
+``signoff sim`` (drawn core extracted, other blocks schematic), and the last by the eight-level sweep:
 
 - Rapp's curve alone could not follow the driver block. The class-AB driver's gain rises by about 1 dB
   before it compresses (at tt, +1.0 dB at 4 dBm in), so the fit ran to its largest smoothness with 0.71 dB
@@ -358,6 +358,12 @@ Three failures met on the way, each found by running bench model at the four cor
   drain to ground, moved the errors the wrong way (+0.64 dB at ss_hot) and changed the core's small-signal
   gain at ff_cold by 0.55 dB, so the capacitors to ground coupled into the core's common mode. The load
   matches the port at the carrier only.
+
+- The model's supply current was a straight line in each stage's swing, and the fit had to choose
+  between the quiescent current and the class-B slope. The eight-level sweep at tt (``make sweep``) read
+  200 mA at -20 dBm where the transistors drew 254 mA. Each stage's current is now the root sum of squares
+  of its quiescent current and its class-B term, with the quiescent current taken from the block's
+  small-signal level and the slope fitted over the others.
 
 The remaining error comes from the cores not being alike in the chain. At ff_cold core 1 compresses 0.6 dB
 less than the block's core at 7 dBm in, while the output grows 0.6 dB less than core 1's drain voltage,
