@@ -382,3 +382,20 @@ Trim logic for production
   folder inside the run folder.
 - The platform reads the ABC clock period from a variable named ``clk_period`` or a literal ``-period`` in
   the SDC, so a clock variable of another name gave ABC 0 ps. The SDC uses ``clk_period``.
+
+Time of CI
+----------
+
+The model bench (39 CPU-minutes over the four corners), the flow (2) and the coupling fault (10) took CI from
+158 to about 220 CPU-minutes. Two changes took it back to 208, and the whole run of 3a25b6a took 33.4
+minutes on 8 cores with nothing else running, against the 30 aimed at:
+
+- The power bench started from 4, 6 and 8 dBm, which missed the 1 dB point at ss_cold and ff_cold, so those
+  corners ran the chain twice. It now starts from 3, 5 and 7 dBm, which bracket the point at every corner in
+  one run, and the model bench uses the same levels. That saved about 11 CPU-minutes.
+- The two configurations ran one after the other, and ``signoff/pa_core.toml`` took 5.2 minutes on its own.
+  They now run side by side.
+
+The rows of ``signoff/pa.toml`` take 25.6 minutes with the cores full, and signoff runs the three faults
+after them, which adds 6.8 minutes. The system deck's cost (``make``) was tried once without its 1 ns
+largest step: 248 CPU-seconds against 234, as the step follows the transient's error control there.

@@ -1,0 +1,210 @@
+=====================================================
+anapowercombiner: 2.45 GHz class-AB power amplifier
+=====================================================
+
+The macro is a 2.45 GHz class-AB power amplifier for a WLAN transmitter on IHP SG13G2, run from one 1.8 V
+supply into 50 ohm. A cascode differential driver feeds four differential cascode cores through an
+interstage transformer, and a parallel-series combining transformer (PSCT) sums their power at RFOUT. The
+cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
+SoC builds into its own logic, and the code found is kept in the SoC's fuses.
+
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 3a25b6a, with the drawn
+core's merged extraction in all four core positions and the driver, bias, replica and comparator as
+schematics. The coils are the lumped coupled-inductor model of the
+PSCT and the other transformers, not an EM simulation.
+
+Pins
+====
+
+Analog macro (``pa_top``):
+
+========== ========= ======== ==================================================================
+Pin        Direction Domain   Description
+========== ========= ======== ==================================================================
+RFIN       in        RF       single-ended input, 50 ohm
+RFOUT      out       RF       single-ended output into 50 ohm, the PSCT's secondary
+VDD, VSS   supply             1.8 V supply and ground of the RF chain and the bias
+VDDD       supply             1.2 V supply of the level shifters and the comparator's output
+TRIM[7:0]  in        VDDD     DAC code (``code`` of the trim logic)
+SENSE_EN   in        VDDD     turns the replica on; asserted only during a search
+CMP_CLK    in        VDDD     comparator clock
+CMP_OUT    out       VDDD     high when the replica's current exceeds the reference
+IREF       in        current  tester reference, 4 mA sunk from the pin during a search
+========== ========= ======== ==================================================================
+
+Trim logic (``pa_trim``), on VDDD in the SoC's logic:
+
+=============== ========= ==========================================================================
+Port            Direction Description
+=============== ========= ==========================================================================
+clk             in        trim clock, 100 MHz
+rst_n           in        asynchronous reset; holds the nominal code 78 (DAC factor 1.0)
+start           in        a rising edge begins a search (synchronised)
+cmp             in        comparator decision, from CMP_OUT
+trim_in[7:0]    in        code from the tester or the fuses in mission mode
+search          in        1 puts the searched code on the DACs, 0 puts trim_in there
+read_load       in        while high, the readout frame follows the held result (synchronised)
+read_shift      in        each rising edge shifts the frame by one bit (synchronised)
+code[7:0]       out       code to TRIM[7:0]
+code_out[7:0]   out       searched code, held from the end of a search to the next end or reset
+done, fail      out       search finished; result at either end of the range or not bracketing
+sense_en        out       to SENSE_EN
+cmp_clk         out       to CMP_CLK
+read_data       out       serial readout: fail, then done, then code_out from its MSB
+=============== ========= ==========================================================================
+
+Operating conditions
+====================
+
+=================================== =================================================
+Condition                           Range
+=================================== =================================================
+VDD                                 1.71 to 1.89 V
+VDDD                                1.08 to 1.32 V
+Junction temperature                -40 to 85 C
+Band                                2.40 to 2.48 GHz
+Source and load                     50 ohm
+IREF during the search              4 mA sunk, at 27 C
+Trim clock                          100 MHz
+=================================== =================================================
+
+The specification's corners are typical (tt, 1.8 V, 27 C), slow and hot (ss_hot, 1.71 V, 85 C), slow and
+cold (ss_cold, 1.71 V, -40 C) and fast and cold (ff_cold, 1.89 V, -40 C), with the passives' typical values.
+The crossings of slow or fast transistors with the opposite passives are in ``doc/crossings.rst``.
+
+Electrical characteristics
+==========================
+
+The power, S-parameter and model benches search at 27 C on their corner's process and supply first, as the
+production test does, and then run at the corner's temperature with that code. The trim bench searches at
+its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
+RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
+3a25b6a, on the chain with the drawn core extracted, except where the bench column says otherwise.
+
+============================================== ========== ======== ======== ======== ======== ===============
+Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
+============================================== ========== ======== ======== ======== ======== ===============
+Output power at 1 dB compression (dBm)         power      26.48    24.33    26.08    27.40    at least 24
+PAE at that point (%)                          power      31.4     25.4     32.5     33.4     at least 20
+Supply current at that point (mA)              power      779      615      726      867
+Gain at 2.45 GHz, -20 dBm in (dB)              power      22.05    19.47    23.92    24.78
+Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.51    19.13    23.53    24.21    at least 18
+Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.56     0.36     0.61     0.59     at most 1
+Least stability factor mu, 1 to 7.5 GHz        sparam     1.036    1.047    1.045    1.026    above 1
+Gain after the die's own search (dB)           system     22.01    19.25    23.71    24.70    at least 18
+Quiescent supply current (mA)                  trim       254.5    252.5    252.6    260.7    at most 310, tt
+Trim code found at 27 C                        power      79       119      119      39
+Trim code found at the corner                  trim       79       115      115      38
+Codes left to the nearer end                   trim       79       115      115      38       at least 1
+Core current before the search (%)             trim       -0.50    -15.88   -15.77   +24.78   printed
+Core current after the search (%)              trim       -0.00    -0.03    +0.21    +0.38    within 5
+Core current with the 27 C code (%)            power      +0.01    +1.74    +1.96    +0.99
+Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
+Odd-mode ring left after ten cycles            oddmode    0.118    0.059    0.057    0.129    at most 0.5
+Model's 1 dB point less the transistors' (dB)  model      -0.10    +0.35    +0.17    -0.33    within 0.5
+============================================== ========== ======== ======== ======== ======== ===============
+
+Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after the search lies between
+-1.12% and +2.81%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
+ss_cold (bench trim_iref_open). The startup bench runs pa_bias as a schematic alone.
+
+The trim logic (rtl/pa_trim.sv) passes its self-checking testbench with no failure and no unknown output
+after reset (RTL in Icarus). Through the stock OpenROAD flow at 100 MHz (``make flow``, routed) it has no
+routing or antenna violation, and its worst slack with a 5% derate is 0.38 ns at the slow corner and
+0.13 ns at the fast corner, both hold (setup has 4.77 and 5.39 ns).
+
+Curves
+======
+
+.. figure:: sweep.png
+
+   Output power, gain, PAE and supply current against available input power at tt, on the transistors
+   with the drawn core extracted and on the real-number model fitted at tt (``make sweep``, data in
+   ``doc/sweep.csv``).
+
+.. figure:: trim.png
+
+   Summed core current after the search at each corner and for the 20 mismatch samples at tt, against
+   its target of 200 mA, from the last whole run (bench trim, drawn core extracted).
+
+.. figure:: layout.png
+
+   The drawn core (``layout/pa_core.tcl``).
+
+Power-up order
+==============
+
+VDDD must come up with or before VDD. The level shifters in the bias block rest at code 0 and SENSE_EN low
+while VDDD is absent, so a die whose VDD comes first idles at the DAC's lower end (about 0.6 times the
+nominal core current) with the replica off, and takes the code on TRIM[7:0] once VDDD is up. The startup
+bench holds VDDD at 0 with VDD up and finds the shifted code bits at most 69 mV and the shifted SENSE_EN
+at most 24 mV over all four corners, against 1.8 V for a high bit (last whole run, schematic of pa_bias).
+With both supplies ramped together the bias settles within 0.92 us.
+
+After the supplies, reset the trim logic (rst_n low), then drive the trim pins.
+
+Production test
+===============
+
+The search runs once per die at 27 C, with the SoC's trim logic in control of TRIM, SENSE_EN and CMP_CLK.
+
+1. Power VDDD with or before VDD, and hold rst_n low.
+2. Check the IREF pin: with 4 mA applied, its voltage must lie in the window that the test program takes
+   from characterisation. An open pin or a missing source leaves the comparator deciding high on every bit.
+3. Apply 4 mA to IREF, release rst_n and set search high.
+4. Pulse start. The logic asserts SENSE_EN, waits for the bias to settle, tests one bit per comparator
+   strobe from the MSB down, checks that the result brackets the reference, and drops SENSE_EN.
+5. Wait for done (about 64 trim-clock cycles, 0.64 us at 100 MHz).
+6. Read the result, in parallel on code_out, fail and done, or serially: hold read_load high for at least
+   3 clock cycles and drop it, read fail on read_data, then give nine read_shift pulses (each high and low
+   for at least 3 cycles) and read done and code_out[7] to code_out[0] after each.
+7. Reject the die if fail is high.
+8. Store code_out in the fuses. In mission mode the SoC drives the stored code onto trim_in with search low.
+   The code found at 27 C holds from -40 to 85 C, because the bias reference is temperature compensated.
+
+The held result stays on code_out until the next search ends or reset, whatever search and trim_in do.
+
+Real-number model
+=================
+
+``model/pa_model.sv`` is an envelope-domain model of the amplifier's gain, AM-AM compression and supply
+current for the radio's chip simulations (``model/README.md`` has its ports, equations and table). Its
+parameters come from block runs on the transistors at each corner: the driver into the interstage with the
+cores' gates as their small-signal load, and one extracted core driven through its interstage transformer
+into its share of the combiner, at the code that the chain's own search finds at 27 C. The combiner's
+efficiency and each core's load come from the coupled-inductor analysis. Bench model checks the model's
+1 dB point against the whole chain's at every corner.
+
+The parameters of each corner are in ``model/pa_model_params.txt``, gathered from the last whole run's
+model bench (``make model-table``). A chip simulation instantiates ``pa_model`` with the table's path and
+the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
+the signed envelope at RFIN.
+
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 3a25b6a:
+
+========== =================== =================== ===========
+Corner     Model (dBm)         Transistors (dBm)   Difference
+========== =================== =================== ===========
+tt         26.38               26.48               -0.10 dB
+ss_hot     24.68               24.33               +0.35 dB
+ss_cold    26.25               26.08               +0.17 dB
+ff_cold    27.07               27.40               -0.33 dB
+========== =================== =================== ===========
+
+The fits follow the block runs within 0.04 dB rms for the driver and 0.08 dB rms for the core. The
+remaining difference comes from the four cores, which share the compression unevenly in the chain while
+the model holds four equal ones.
+
+Over the eight-level sweep at tt (``doc/sweep.csv``) the model's gain follows the transistors' within
+0.2 dB from -20 to 8 dBm in, and its supply current within 7%, higher in the middle of the range and lower
+at the top.
+
+The model does not cover:
+
+- phase (AM-PM), memory, bandwidth and the gain ripple across the band, or the bias settling with the
+  envelope;
+- differences between the four cores, although the combiner loads the outer cores at 19.4 ohm and the
+  inner ones at 18.1 ohm;
+- a load other than 50 ohm, harmonics, noise and any path from RFOUT back to RFIN;
+- a corner, supply, temperature or trim code other than the row's own, and drive beyond the block runs'
+  range (10 dBm available at RFIN for the driver, 2 dB past it for the core).

@@ -43,58 +43,72 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the last whole run, `.ci/run` on a clean clone of revision ae0c809 with an empty
-HOME. Every bench of `signoff/pa.toml` simulates the drawn core's merged extraction in all four core
-positions, with the straps and leads of the drawn core as stated wire estimates in pa_top. The driver,
-bias, replica and comparator are schematics. The benches that need a trimmed die (power and S-parameters)
-search at 27 C on their corner's process, passives and supply first, and then work at the corner's
-temperature with that code. The margin is the figure's distance from its limit.
+All figures come from the last whole run, `.ci/run` on a clean clone of revision 3a25b6a with an empty HOME.
+Both configurations ended SIGNOFF PASS: `signoff/pa.toml` with all 22 rows met and its three planted faults
+caught, and `signoff/pa_core.toml` with the drawn core DRC and LVS clean. Every bench of `signoff/pa.toml`
+simulates the drawn core's merged extraction in all four core positions, with the straps, leads and source
+trunks of the drawn core as stated wire estimates in pa_top. The driver, bias, replica and comparator are
+schematics. The benches that need a trimmed die (power, S-parameters and model) search at 27 C on their
+corner's process, passives and supply first, and then work at the corner's temperature with that code. The
+margin is the figure's distance from its limit.
 
 | Row (bench) | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
 |---|---|---|---|---|---|---|
-| Output 1 dB point (power) | 26.47 dBm | 24.46 dBm | 26.02 dBm | 27.50 dBm | at least 24 dBm | 0.46 dB (ss_hot) |
-| PAE at the 1 dB point (power) | 31.4% | 25.9% | 32.2% | 33.8% | at least 20% | 5.9 points (ss_hot) |
+| Output 1 dB point (power) | 26.48 dBm | 24.33 dBm | 26.08 dBm | 27.40 dBm | at least 24 dBm | 0.33 dB (ss_hot) |
+| PAE at the 1 dB point (power) | 31.4% | 25.4% | 32.5% | 33.4% | at least 20% | 5.4 points (ss_hot) |
 | PAE at typical, stretch (power) | 31.4% | | | | at least 30% | 1.4 points |
 | Least gain, 2.4 to 2.48 GHz (sparam) | 21.51 dB | 19.13 dB | 23.53 dB | 24.21 dB | at least 18 dB | 1.13 dB (ss_hot) |
 | Gain ripple (sparam) | 0.56 dB | 0.36 dB | 0.61 dB | 0.59 dB | at most 1 dB | 0.39 dB (ss_cold) |
 | Least mu, 1 to 7.5 GHz (sparam) | 1.036 | 1.047 | 1.045 | 1.026 | above 1 | 0.026 (ff_cold) |
-| Gain at 2.45 GHz after the die's own trim (system) | 22.02 dB | 19.24 dB | 23.71 dB | 24.70 dB | at least 18 dB | 1.24 dB (ss_hot) |
+| Gain at 2.45 GHz after the die's own trim (system) | 22.01 dB | 19.25 dB | 23.71 dB | 24.70 dB | at least 18 dB | 1.25 dB (ss_hot) |
 | Quiescent supply current (system) | 254.5 mA | | | | at most 310 mA at tt | 55.5 mA |
-| Core current after trim (trim) | +0.01% | -0.02% | +0.21% | +0.39% | within 5% | 4.61 points (ff_cold) |
-| Core current after trim, 20 mismatch samples at tt (trim) | -1.60% to +2.82% | | | | within 5% | 2.18 points |
+| Core current after trim (trim) | -0.00% | -0.03% | +0.21% | +0.38% | within 5% | 4.62 points (ff_cold) |
+| Core current after trim, 20 mismatch samples at tt (trim) | -1.12% to +2.81% | | | | within 5% | 2.19 points |
 | Codes left to either end (trim) | 79 | 115 | 115 | 38 | at least 1 | 37 (ff_cold) |
-| Core current before trim (trim) | -3.1% | -28.0% | -22.5% | +24.7% | printed | |
+| Core current before trim (trim) | -0.50% | -15.88% | -15.77% | +24.78% | printed | |
 | Bias settled after the supply ramp (startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
-| Ring left ten cycles after a kick (oddmode) | 0.123 | 0.059 | 0.058 | 0.135 | at most 0.5 | 0.365 (ff_cold) |
+| Model's 1 dB point less the transistors' (model) | -0.10 dB | +0.35 dB | +0.17 dB | -0.33 dB | within 0.5 dB | 0.15 dB (ss_hot) |
+| Trim-logic testbench failures, unknown outputs after reset (logic) | 0, 0 | | | | 0, 0 | |
+| Routing and antenna violations of the trim logic (flow) | 0 | | | | 0 | |
+| Worst slack with a 5% derate, slow and fast (flow) | 0.38 ns, 0.13 ns | | | | at least 0 | 0.13 ns (fast, hold) |
+| Ring left ten cycles after a kick (oddmode) | 0.118 | 0.059 | 0.057 | 0.129 | at most 0.5 | 0.371 (ff_cold) |
 | Search with IREF open ends with fail (trim_iref_open) | fail | | fail | | fail raised | |
 
-The drawn core alone (`signoff/pa_core.toml`, same run) ends SIGNOFF PASS: zero DRC errors in the kit's
-decks, an LVS match, its planted layout fault caught, and its own 1 dB point at code 78 into 19 ohm of
-23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19 dBm).
-The trim logic's testbench has 0 failures and 0 unknown outputs after reset, and the planted replica fault
-(seven sense units against eight) is caught by row iq_trimmed.
+The planted faults are caught by their rows at every corner: one of the interstage's four primary to
+secondary couplings written with its sign reversed drops the least gain to 11.6 to 17.2 dB (row gain), the
+replica's sense resistor with seven units against eight trims the cores 12.8 to 13.2% low (row iq_trimmed),
+and the serial readout taken one bit off loses four frames in the logic testbench (row logic_bench). The
+coupling fault is the one that moves a figure of the model: at tt the model bench then fits the driver's gain
+at 0.77 where the design gives 1.94, 8.0 dB less (`signoff sim` of bench model with the patch applied, drawn
+core). The drawn core alone (`signoff/pa_core.toml`, same run) has its own 1 dB point at code 78 into 19
+ohm of 23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19
+dBm), and its planted layout fault is caught.
 
-The 1 dB point at ss_hot is 0.46 dB over the specification but 0.04 dB short of the plan's budget of
-24.5 dBm. The power bench also prints each stage's gain at the chain's own levels: at ss_hot the balun and
-the interstage stay within 0.3 dB to the top level, the driver compresses by 0.6 dB at 6 dBm in, and the
-cores set the 1 dB point. Mu stays just above 1 by construction: the amplifier's reverse gain is near
-1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
+The 1 dB point at ss_hot is 0.33 dB over the specification, and 0.17 dB short of the plan's budget of
+24.5 dBm. The power bench now starts from 3, 5 and 7 dBm at every corner, so one run brackets the 1 dB
+point. The run before, from 4, 6 and 8 dBm, put it at 24.46 dBm at ss_hot: the two figures differ by the
+interpolation between levels 2 dB apart. Mu stays just above 1 by construction: the amplifier's reverse gain
+is near 1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
-The core current before trim is read 20 to 38 ns after power-up at the nominal code, and with the drawn
-core in place the bias has not settled by then. At ss_hot it reads -28.0%, while a copy of the trim bench
-with the search started at 240 ns reads -15.9% at 200 to 238 ns (`signoff sim`, drawn core). The printed
-spread before trim is therefore too wide at the ss corners until the window moves, which is listed in
-`signoff/pending`. The search itself starts later and converges at every corner.
+The real-number model (`model/pa_model.sv`, parameters per corner in `model/pa_model_params.txt`) is fitted
+at each corner from two block runs on the transistors, and its 1 dB point lies within 0.35 dB of the whole
+chain's. Over the eight-level sweep at tt (`make sweep`, `doc/sweep.csv`) its gain follows the transistors'
+within 0.2 dB and its supply current within 7%.
 
-The combiner analysis (bench combiner, tt, not a row) loads cores 1 and 4 with 19.41 ohm and cores 2 and
-3 with 18.14 ohm differential, for a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum
-insertion loss of 1.06 dB from equation 23 of the PSCT paper cited below. At their own drains, behind the
-leads, the cores see 23 to 25 ohm.
+![Sweep at tt](doc/sweep.png)
+
+The combiner analysis loads cores 1 and 4 with 19.41 ohm and cores 2 and 3 with 18.14 ohm differential, for
+a combiner efficiency of 77.6% (1.10 dB of loss), against a minimum insertion loss of 1.06 dB from equation
+23 of the PSCT paper cited below (bench combiner at tt, in the whole run of ae0c809; signoff no longer runs
+it, since no row uses it, and the model bench makes the same analysis at every corner, with 77.6% each).
 
 The crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`) hold every trim,
 start-up and odd-mode row, but the small-signal chain misses its band where the passives cross the
 transistors: 17.17 dB of least gain and 1.88 dB of ripple at ss transistors with bcs passives, and 1.21
 and 1.27 dB of ripple at two other crossings. They are listed in `signoff/pending`.
+
+`doc/datasheet.rst` is the datasheet for the SoC team and the test floor: pins, operating conditions,
+characteristics at each corner, the power-up order and the production test.
 
 ## Use
 
@@ -127,37 +141,42 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`.
+`.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
+then both configurations side by side.
 
-`.ci/run` on a clean clone of ae0c809 with an empty HOME, on 8 cores, took 30.2 minutes of wall time and
-158 CPU-minutes, and ended SIGNOFF OPEN for `signoff/pa.toml` (18 of 22 rows met, the four others not built
-yet and on the pending list) and SIGNOFF PASS for `signoff/pa_core.toml`. For 25 of those minutes a
-two-run crossings job shared the machine, so the wall time is above what CI alone takes, but the 30-minute
-aim is not shown to be met and stands in `signoff/pending`.
+`.ci/run` on a clean clone of 3a25b6a with an empty HOME, on 8 cores with nothing else running, took 33.4
+minutes of wall time and 208 CPU-minutes, against the 30 minutes aimed at, which stands in
+`signoff/pending`. Of the 33.4 minutes, the rows of `signoff/pa.toml` took 25.6 and its three faults 6.8 after
+them, while `signoff/pa_core.toml` ran beside them.
 
-Time of each run in that CI run, single-threaded ngspice, with 8 to 10 runs sharing the 8 cores (power and
-sparam print their own CPU seconds; the others are wall time of the run and so read high):
+Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
+command benches print their own CPU seconds; the others are the wall time of the run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 160 s | 157 s | 176 s | 207 s |
-| trim, one of the 20 mismatch samples at tt | 176 to 192 s | | | |
-| trim_iref_open | 173 s | | 190 s | |
-| system | 305 s | 276 s | 328 s | 326 s |
-| power (27 C search, then one or two four-level runs) | 372 s CPU, 1 run | 343 s CPU, 1 run | 674 s CPU, 2 runs | 714 s CPU, 2 runs |
-| sparam (27 C search, then S-parameters) | 133 s CPU | 141 s CPU | 135 s CPU | 143 s CPU |
-| startup | 16 s | | | |
-| oddmode | 199 s | 199 s | 223 s | 215 s |
-| pa_core: DRC, LVS, extraction, bench core at four corners | 5.2 min in all | | | |
+| trim | 167 s | 152 s | 173 s | 176 s |
+| trim, one of the 20 mismatch samples at tt | 144 to 171 s | | | |
+| trim_iref_open | 159 s | | 150 s | |
+| system | 210 s | 203 s | 226 s | 241 s |
+| power (27 C search, then one four-level run) | 447 s CPU | 395 s CPU | 463 s CPU | 481 s CPU |
+| model (27 C search, two block runs, model, whole chain) | 586 s CPU | 515 s CPU | 611 s CPU | 643 s CPU |
+| sparam (27 C search, then S-parameters) | 156 s CPU | 153 s CPU | 157 s CPU | 175 s CPU |
+| startup | 13 s | 14 s | 15 s | 16 s |
+| oddmode | 155 s | 171 s | 166 s | 179 s |
+| logic | under 1 s | | | |
+| flow (synthesis to routing, then two timing sessions) | 134 s | | | |
+| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 408 s in all | | | |
 
-`make` runs the system deck at tt, which took 218 CPU-seconds alone on the drawn core (run by `signoff
-sim`), over the 3 CPU-minutes aimed at, and is listed in `signoff/pending`.
+`make` runs the system deck at tt, which took 234 CPU-seconds on the drawn core (`signoff sim`, user and
+system time), over the 3 CPU-minutes aimed at, and is listed in `signoff/pending`.
 
 ## Documents
 
 - `doc/design_review.rst`: the failing cases found in the plan, with their fixes and covering runs.
 - `doc/design_notes.rst`: design failures met on the way, with their causes and fixes.
 - `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges.
+- `doc/datasheet.rst`: the datasheet, with the power-up order and the production test.
+- `model/README.md`: the real-number model's ports, equations and parameter table.
 
 The PSCT's minimum insertion loss follows equation 23 of "Design of RF Power Amplifiers using
 Parallel-Series Power Combining Transformers" (section EM-Simulation of the Proposed Transformer).
