@@ -386,9 +386,9 @@ Trim logic for production
 Time of CI
 ----------
 
-The model bench (39 CPU-minutes over the four corners), the flow (2) and the coupling fault (10) took CI from
-158 to about 220 CPU-minutes. Two changes took it back to 208, and the whole run of 3a25b6a took 33.4
-minutes on 8 cores with nothing else running, against the 30 aimed at:
+The model bench (39 CPU-minutes over the four corners), the flow (2) and the coupling fault (10) added about
+51 CPU-minutes to the 158 of the whole run of ae0c809. The whole run of 3a25b6a took 208 CPU-minutes and 33.4
+minutes on 8 cores with nothing else running, against the 30 aimed at, after two changes:
 
 - The power bench started from 4, 6 and 8 dBm, which missed the 1 dB point at ss_cold and ff_cold, so those
   corners ran the chain twice. It now starts from 3, 5 and 7 dBm, which bracket the point at every corner in
