@@ -9,7 +9,10 @@ Quiescent-current trim: bias path, replica, comparator and the SAR logic searchi
 Rsource rfin 0 50
 Rload rfout 0 50
 
-.options method=gear reltol=1e-4
+* A charge tolerance of 0.1 pC lets the search's slow stretches take long steps. Against the default, every
+* corner and all 20 mismatch samples end on the same code with the trimmed current within 0.001 points, at
+* two thirds of the CPU time.
+.options method=gear reltol=1e-4 chgtol=1e-13
 
 .control
 set num_threads=1
