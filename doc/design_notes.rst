@@ -396,6 +396,15 @@ minutes on 8 cores with nothing else running, against the 30 aimed at, after two
 - The two configurations ran one after the other, and ``signoff/pa_core.toml`` took 5.2 minutes on its own.
   They now run side by side.
 
-The rows of ``signoff/pa.toml`` take 25.6 minutes with the cores full, and signoff runs the three faults
-after them, which adds 6.8 minutes. The system deck's cost (``make``) was tried once without its 1 ns
-largest step: 248 CPU-seconds against 234, as the step follows the transient's error control there.
+The rows of ``signoff/pa.toml`` took 25.6 minutes with the cores full, and signoff runs the three faults
+after them, which added 6.8 minutes. The system deck (``make``) was tried once without its 1 ns largest
+step: 248 CPU-seconds against 234, as the step follows the transient's error control there.
+
+The trim deck then showed where the time goes. At tt its search at 27 C took 167 CPU-seconds, and neither a
+looser absolute current or voltage tolerance nor a looser truncation factor moved it by more than 4%, but
+the charge tolerance did: 106 CPU-seconds at 0.1 pC and 78 at 0.3 pC, against the default 0.01 pC. So the
+devices' charges, not the node voltages or branch currents, hold the step down through the search. At 0.3 pC every corner and all 20 mismatch samples end on the same code as with the
+default, with the trimmed current within 0.0008 points, and the IREF-open search still raises fail. The
+trim, IREF-open and system decks now take it. The system deck's gain in its RF window moves by 0.009 dB,
+and ``make`` takes 173 CPU-seconds. The benches whose figures are RF waveforms keep the default: on the
+chain's four-level run 0.1 pC saved 13% and moved the 1 dB point by 0.012 dB.
