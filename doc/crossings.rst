@@ -214,12 +214,12 @@ Runs
 
 The trim, start-up and odd-mode figures were made with::
 
-    make crossings CROSSINGS_OUT=/tmp/runs/lead/crossings
+    make crossings CROSSINGS_OUT=/tmp/crossings
 
 on revision 94e1203, and the S-parameter and system figures with::
 
-    make crossings CROSSINGS_OUT=/tmp/runs/lead/crossings2 CROSSINGS_BENCHES="sparam system"
+    make crossings CROSSINGS_OUT=/tmp/crossings2 CROSSINGS_BENCHES="sparam system"
 
-on revision ae0c809. The first took 35 minutes of wall time for 25 runs, two at a time, and the second
-about 25 minutes for 10 runs while CI ran beside it. An S-parameter run takes 125 to 155 CPU seconds, most
-of it the 27 C trim search.
+on revision ae0c809, each into a run folder outside the tree (its path shortened here). The first took 35
+minutes of wall time for 25 runs, two at a time, and the second about 25 minutes for 10 runs while CI ran
+beside it. An S-parameter run takes 125 to 155 CPU seconds, most of it the 27 C trim search.
