@@ -8,7 +8,7 @@ interstage transformer, and a parallel-series combining transformer (PSCT) sums 
 cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
 SoC builds into its own logic, and the code found is kept in the SoC's fuses.
 
-Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 3a25b6a, with the drawn
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 77742e5, with the drawn
 core's merged extraction in all four core positions and the driver, bias, replica and comparator as
 schematics. The coils are the lumped coupled-inductor model of the
 PSCT and the other transformers, not an EM simulation.
@@ -79,7 +79,7 @@ The power, S-parameter and model benches search at 27 C on their corner's proces
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
 its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
-3a25b6a, on the chain with the drawn core extracted, except where the bench column says otherwise.
+77742e5, on the chain with the drawn core extracted, except where the bench column says otherwise.
 
 ============================================== ========== ======== ======== ======== ======== ===============
 Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
@@ -91,12 +91,12 @@ Gain at 2.45 GHz, -20 dBm in (dB)              power      22.05    19.47    23.9
 Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.51    19.13    23.53    24.21    at least 18
 Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.56     0.36     0.61     0.59     at most 1
 Least stability factor mu, 1 to 7.5 GHz        sparam     1.036    1.047    1.045    1.026    above 1
-Gain after the die's own search (dB)           system     22.01    19.25    23.71    24.70    at least 18
+Gain after the die's own search (dB)           system     22.00    19.22    23.67    24.69    at least 18
 Quiescent supply current (mA)                  trim       254.5    252.5    252.6    260.7    at most 310, tt
 Trim code found at 27 C                        power      79       119      119      39
 Trim code found at the corner                  trim       79       115      115      38
 Codes left to the nearer end                   trim       79       115      115      38       at least 1
-Core current before the search (%)             trim       -0.50    -15.88   -15.77   +24.78   printed
+Core current before the search (%)             trim       -0.49    -15.88   -15.77   +24.78   printed
 Core current after the search (%)              trim       -0.00    -0.03    +0.21    +0.38    within 5
 Core current with the 27 C code (%)            power      +0.01    +1.74    +1.96    +0.99
 Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
@@ -180,7 +180,7 @@ model bench (``make model-table``). A chip simulation instantiates ``pa_model`` 
 the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
 the signed envelope at RFIN.
 
-Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 3a25b6a:
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 77742e5:
 
 ========== =================== =================== ===========
 Corner     Model (dBm)         Transistors (dBm)   Difference

@@ -43,7 +43,7 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the last whole run, `.ci/run` on a clean clone of revision 3a25b6a with an empty HOME.
+All figures come from the last whole run, `.ci/run` on a clean clone of revision 77742e5 with an empty HOME.
 Both configurations ended SIGNOFF PASS: `signoff/pa.toml` with all 22 rows met and its three planted faults
 caught, and `signoff/pa_core.toml` with the drawn core DRC and LVS clean. Every bench of `signoff/pa.toml`
 simulates the drawn core's merged extraction in all four core positions, with the straps, leads and source
@@ -60,12 +60,12 @@ margin is the figure's distance from its limit.
 | Least gain, 2.4 to 2.48 GHz (sparam) | 21.51 dB | 19.13 dB | 23.53 dB | 24.21 dB | at least 18 dB | 1.13 dB (ss_hot) |
 | Gain ripple (sparam) | 0.56 dB | 0.36 dB | 0.61 dB | 0.59 dB | at most 1 dB | 0.39 dB (ss_cold) |
 | Least mu, 1 to 7.5 GHz (sparam) | 1.036 | 1.047 | 1.045 | 1.026 | above 1 | 0.026 (ff_cold) |
-| Gain at 2.45 GHz after the die's own trim (system) | 22.01 dB | 19.25 dB | 23.71 dB | 24.70 dB | at least 18 dB | 1.25 dB (ss_hot) |
+| Gain at 2.45 GHz after the die's own trim (system) | 22.00 dB | 19.22 dB | 23.67 dB | 24.69 dB | at least 18 dB | 1.22 dB (ss_hot) |
 | Quiescent supply current (system) | 254.5 mA | | | | at most 310 mA at tt | 55.5 mA |
 | Core current after trim (trim) | -0.00% | -0.03% | +0.21% | +0.38% | within 5% | 4.62 points (ff_cold) |
 | Core current after trim, 20 mismatch samples at tt (trim) | -1.12% to +2.81% | | | | within 5% | 2.19 points |
 | Codes left to either end (trim) | 79 | 115 | 115 | 38 | at least 1 | 37 (ff_cold) |
-| Core current before trim (trim) | -0.50% | -15.88% | -15.77% | +24.78% | printed | |
+| Core current before trim (trim) | -0.49% | -15.88% | -15.77% | +24.78% | printed | |
 | Bias settled after the supply ramp (startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
 | Model's 1 dB point less the transistors' (model) | -0.10 dB | +0.35 dB | +0.17 dB | -0.33 dB | within 0.5 dB | 0.15 dB (ss_hot) |
 | Trim-logic testbench failures, unknown outputs after reset (logic) | 0, 0 | | | | 0, 0 | |
@@ -79,7 +79,7 @@ secondary couplings written with its sign reversed drops the least gain to 11.6 
 replica's sense resistor with seven units against eight trims the cores 12.8 to 13.2% low (row iq_trimmed),
 and the serial readout taken one bit off loses four frames in the logic testbench (row logic_bench). The
 coupling fault is the one that moves a figure of the model: at tt the model bench then fits the driver's gain
-at 0.77 where the design gives 1.94, 8.0 dB less (`signoff sim` of bench model with the patch applied, drawn
+at 0.77 where the design gives 1.94, 8.1 dB less (`signoff sim` of bench model with the patch applied, drawn
 core). The drawn core alone (`signoff/pa_core.toml`, same run) has its own 1 dB point at code 78 into 19
 ohm of 23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19
 dBm), and its planted layout fault is caught.
@@ -144,31 +144,30 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
 then both configurations side by side.
 
-`.ci/run` on a clean clone of 3a25b6a with an empty HOME, on 8 cores with nothing else running, took 33.4
-minutes of wall time and 208 CPU-minutes, against the 30 minutes aimed at, which stands in
-`signoff/pending`. Of the 33.4 minutes, the rows of `signoff/pa.toml` took 25.6 and its three faults 6.8 after
-them, while `signoff/pa_core.toml` ran beside them.
+`.ci/run` on a clean clone of 77742e5 with an empty HOME, on 8 cores with nothing else running, took 21.3
+minutes of wall time and 127 CPU-minutes, within the 30 minutes aimed at. The rows of `signoff/pa.toml`
+took 17.2 minutes and its three faults 3.2 after them, while `signoff/pa_core.toml` ran beside them.
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
 command benches print their own CPU seconds; the others are the wall time of the run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 167 s | 152 s | 173 s | 176 s |
-| trim, one of the 20 mismatch samples at tt | 144 to 171 s | | | |
-| trim_iref_open | 159 s | | 150 s | |
-| system | 210 s | 203 s | 226 s | 241 s |
-| power (27 C search, then one four-level run) | 447 s CPU | 395 s CPU | 463 s CPU | 481 s CPU |
-| model (27 C search, two block runs, model, whole chain) | 586 s CPU | 515 s CPU | 611 s CPU | 643 s CPU |
-| sparam (27 C search, then S-parameters) | 156 s CPU | 153 s CPU | 157 s CPU | 175 s CPU |
-| startup | 13 s | 14 s | 15 s | 16 s |
-| oddmode | 155 s | 171 s | 166 s | 179 s |
+| trim | 73 s | 64 s | 73 s | 75 s |
+| trim, one of the 20 mismatch samples at tt | 68 to 85 s | | | |
+| trim_iref_open | 66 s | | 61 s | |
+| system | 120 s | 110 s | 114 s | 118 s |
+| power (27 C search, then one four-level run) | 322 s CPU | 271 s CPU | 355 s CPU | 399 s CPU |
+| model (27 C search, two block runs, model, whole chain) | 434 s CPU | 376 s CPU | 464 s CPU | 489 s CPU |
+| sparam (27 C search, then S-parameters) | 78 s CPU | 72 s CPU | 75 s CPU | 82 s CPU |
+| startup | 14 s | 13 s | 15 s | 13 s |
+| oddmode | 121 s | 126 s | 123 s | 126 s |
 | logic | under 1 s | | | |
-| flow (synthesis to routing, then two timing sessions) | 134 s | | | |
-| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 408 s in all | | | |
+| flow (synthesis to routing, then two timing sessions) | 116 s | | | |
+| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 194 s in all | | | |
 
-`make` runs the system deck at tt, which took 234 CPU-seconds on the drawn core (`signoff sim`, user and
-system time), over the 3 CPU-minutes aimed at, and is listed in `signoff/pending`.
+`make` runs the system deck at tt, which took 173 CPU-seconds on the drawn core (`signoff sim`, user and
+system time), within the 3 CPU-minutes aimed at.
 
 ## Documents
 
