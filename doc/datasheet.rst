@@ -149,12 +149,14 @@ Production test
 The search runs once per die at 27 C, with the SoC's trim logic in control of TRIM, SENSE_EN and CMP_CLK.
 
 1. Power VDDD with or before VDD, and hold rst_n low.
-2. Check the IREF pin: with 4 mA applied, its voltage must lie in the window that the test program takes
-   from characterisation. An open pin or a missing source leaves the comparator deciding high on every bit.
+2. Check the IREF pin. With 4 mA applied it sits near 1.40 V at tt, which is VDD less the drop across the
+   reference's eight rppd units (about 97 ohm, within 10% over the resistor corners). With the pin or the
+   source open it sits at VDD (1.80 V at tt, bench trim_iref_open), and the comparator then decides high on
+   every bit.
 3. Apply 4 mA to IREF, release rst_n and set search high.
 4. Pulse start. The logic asserts SENSE_EN, waits for the bias to settle, tests one bit per comparator
    strobe from the MSB down, checks that the result brackets the reference, and drops SENSE_EN.
-5. Wait for done (about 64 trim-clock cycles, 0.64 us at 100 MHz).
+5. Wait for done, about 60 trim-clock cycles after start (0.6 us at 100 MHz).
 6. Read the result, in parallel on code_out, fail and done, or serially: hold read_load high for at least
    3 clock cycles and drop it, read fail on read_data, then give nine read_shift pulses (each high and low
    for at least 3 cycles) and read done and code_out[7] to code_out[0] after each.

@@ -120,6 +120,7 @@ characteristics at each corner, the power-up order and the production test.
     make sweep    # eight-level sweep at tt on the transistors and on the model, into doc/ (outside CI)
     make model    # the real-number model's sweep top, build/model/pa_model_sweep.vvp
     make flow     # the trim logic through the stock OpenROAD flow, timed at its slow and fast corners
+    make model-table  # model/pa_model_params.txt from the last whole run's model bench
 
 `make` prints the code the search settled on, the summed core current before and after the search, the
 quiescent supply current and the gain at 2.45 GHz, from one transient of bench `system`.
