@@ -91,7 +91,7 @@ interpolation between levels 2 dB apart. Mu stays just above 1 by construction: 
 is near 1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
 The real-number model (`model/pa_model.sv`, parameters per corner in `model/pa_model_params.txt`) is fitted
-at each corner from two block runs on the transistors, and its 1 dB point lies within 0.35 dB of the whole
+at each corner from two block runs on the transistors, and its 1 dB point lies within 0.36 dB of the whole
 chain's. Over the eight-level sweep at tt (`make sweep`, `doc/sweep.csv`) its gain follows the transistors'
 within 0.2 dB and its supply current within 7%.
 
