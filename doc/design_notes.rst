@@ -354,6 +354,9 @@ Four failures met on the way. The first three were found by running bench model 
   the bond wire. The block's feed coil now carries the halves' loss resistance, and its supply its share of
   the bond wire, which lowered the core's saturation amplitude by 4% at tt. The model's 1 dB point then sat
   within -0.33 to +0.35 dB of the chain's.
+- The bench first solved the feed coil's quadratic for its small root, a coil of a few picohenries, whose
+  loss then exceeded the port's conductance, and the bench stopped at every corner. It now takes the large
+  root, the coil that carries the port's susceptance.
 - A load that also matched the combiner port's third-harmonic susceptance, with a capacitor from each
   drain to ground, moved the errors the wrong way (+0.64 dB at ss_hot) and changed the core's small-signal
   gain at ff_cold by 0.55 dB, so the capacitors to ground coupled into the core's common mode. The load
@@ -364,6 +367,16 @@ Four failures met on the way. The first three were found by running bench model 
   200 mA at -20 dBm where the transistors drew 254 mA. Each stage's current is now the root sum of squares
   of its quiescent current and its class-B term, with the quiescent current taken from the block's
   small-signal level and the slope fitted over the others.
+
+Three traps of the model's own code, found by its testbench (``make model-test``):
+
+- Icarus reads ``"\r"`` as a plain r, so the table reader split the word corner at its letter r. White space
+  is now tested by its byte codes.
+- Rapp's curve overflowed to infinity at a large smoothness in deep compression (p = 200, a hundred times
+  vsat), and the output fell to 0. Above vsat the curve is written in the reciprocal form, and the
+  gain-expansion term likewise above vexp_drive.
+- An input set at time 0 could arrive before the table was read and be missed. The model evaluates its
+  outputs once more right after loading.
 
 The remaining error comes from the cores not being alike in the chain. At ff_cold core 1 compresses 0.6 dB
 less than the block's core at 7 dBm in, while the output grows 0.6 dB less than core 1's drain voltage,
@@ -400,7 +413,8 @@ The rows of ``signoff/pa.toml`` took 25.6 minutes with the cores full, and signo
 after them, which added 6.8 minutes. The system deck (``make``) was tried once without its 1 ns largest
 step: 248 CPU-seconds against 234, as the step follows the transient's error control there.
 
-The trim deck then showed where the time goes. At tt its search at 27 C took 167 CPU-seconds, and neither a
+The trim deck then showed where the time goes. Copies of the 27 C search deck of the whole run of 3a25b6a,
+run by ngspice alone at tt, took 167 CPU-seconds as they stood, and neither a
 looser absolute current or voltage tolerance nor a looser truncation factor moved it by more than 4%, but
 the charge tolerance did: 106 CPU-seconds at 0.1 pC and 78 at 0.3 pC, against the default 0.01 pC. So the
 devices' charges, not the node voltages or branch currents, hold the step down through the search. At 0.3 pC every corner and all 20 mismatch samples end on the same code as with the
