@@ -127,3 +127,36 @@ proc deck::code_bits {code} {
     for {set bit 7} {$bit >= 0} {incr bit -1} { append line " bit$bit=[expr {($code >> $bit) & 1}]" }
     return $line
 }
+
+# Stepped-drive run of the whole chain at a trim code, for the power and model benches, which source
+# meas/power.tcl. The first guess of the three large levels, 2 dB apart, brackets the 1 dB point at every
+# corner in one run: the last whole run put it between 3.1 dBm in (ss_cold) and 6.0 dBm in (ss_hot). When it
+# falls outside, the levels move one step per run, at most three more times, so they reach 6 dB either way,
+# and a move that undoes the one before ends the search. Returns the input powers, {pin pout current} per
+# level, the last run's printed figures and the number of runs.
+set deck::small_signal -20
+set deck::first_large {3 5 7}
+set deck::reruns 3
+
+proc deck::power_levels {code frequency} {
+    set data [file join [deck::environment SIGNOFF_DIR] power.txt]
+    set large $deck::first_large
+    set last_shift 0
+    for {set run 0} {1} {incr run} {
+        set pins [concat $deck::small_signal $large]
+        lassign $pins pin1 pin2 pin3 pin4
+        set body [deck::body benches/power_run.sp [list \
+            {^\.param bit7=.*$} [deck::code_bits $code] \
+            {^\.param pin1=.*$} ".param pin1=$pin1 pin2=$pin2 pin3=$pin3 pin4=$pin4"]]
+        set figures [deck::run power "Power at the corner" [deck::header] $body]
+        lassign [power::levels $data $pins $frequency 15 25 50.0] levels
+        set shift [power::level_shift $levels]
+        if {$shift == 0 || $run == $deck::reruns || $shift * $last_shift < 0} break
+        puts stderr "levels $large do not bracket the 1 dB point, moved by $shift dB"
+        set moved {}
+        foreach pin $large { lappend moved [expr {$pin + $shift}] }
+        set large $moved
+        set last_shift $shift
+    }
+    return [list $pins $levels $figures [expr {$run + 1}]]
+}

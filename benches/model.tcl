@@ -9,10 +9,9 @@ source [file join $here .. meas rapp.tcl]
 
 set frequency 2.45e9
 set omega [expr {2.0 * acos(-1.0) * $frequency}]
-set small_signal -20
 
-# block drive levels, available power in dBm; the first is small-signal
-set block_levels {-20 0 2 4 6 8 10}
+# the driver block's drive levels, available power in dBm; the first is small-signal
+set drive_pins {-20 0 2 4 6 8 10}
 set block_cycles 30
 set block_settle 15
 
@@ -164,18 +163,10 @@ proc model_levels {parameters_file corner pins} {
     return $levels
 }
 
-proc chain_run {code pins} {
-    lassign $pins pin1 pin2 pin3 pin4
-    set body [deck::body benches/power_run.sp [list \
-        {^\.param bit7=.*$} [deck::code_bits $code] \
-        {^\.param pin1=.*$} ".param pin1=$pin1 pin2=$pin2 pin3=$pin3 pin4=$pin4"]]
-    deck::run power "Whole chain at the corner" [deck::header] $body
-}
-
 # Block runs at the given trim code and the fits, which write the corner's parameter table into the run
 # folder and return its path.
 proc fit_model {code corner} {
-    global omega block_levels
+    global omega drive_pins
     set folder [deck::environment SIGNOFF_DIR]
     set bits [deck::code_bits $code]
 
@@ -201,17 +192,18 @@ proc fit_model {code corner} {
     # driver into the interstage, each core's gates as their admittance at idle
     set drive [deck::run model_drive "Driver into the interstage" [deck::header] \
         [deck::body benches/model_drive.sp [list {^\.param bit7=.*$} $bits \
-            {^\.param rgate=.*$} ".param rgate=$rgate cgate=$cgate"]]]
+            {^\.param rgate=.*$} ".param rgate=$rgate cgate=$cgate" \
+            {^\.param pin0=.*$} [level_params pin $drive_pins]]]]
     set drive_levels [block_levels [file join $folder model_drive.txt] gate {idrive ibias} \
-        [llength $block_levels]]
+        [llength $drive_pins]]
     set drive_points {}
     set drive_current {}
     set bias_current 0.0
-    foreach pin $block_levels level $drive_levels {
+    foreach pin $drive_pins level $drive_levels {
         lassign $level vgate idrive ibias
         lappend drive_points [list [dbm_to_vin $pin] $vgate]
         lappend drive_current [list $vgate $idrive]
-        set bias_current [expr {$bias_current + $ibias / [llength $block_levels]}]
+        set bias_current [expr {$bias_current + $ibias / [llength $drive_pins]}]
     }
 
     # The core's source is the driver's share of the primary: with four like cores in phase, each
@@ -269,30 +261,21 @@ proc fit_model {code corner} {
 }
 
 proc main {} {
-    global frequency small_signal
+    global frequency
     set corner [deck::environment SIGNOFF_CORNER]
     set folder [deck::environment SIGNOFF_DIR]
     lassign [deck::trim_at_27] code trim
     puts "code_27c = $code"
     set table [fit_model $code $corner]
 
-    # the power bench's levels, moved as it moves them when the chain's 1 dB point falls outside
-    set large {3 5 7}
-    for {set run 0} {$run < 3} {incr run} {
-        set pins [concat $small_signal $large]
-        chain_run $code $pins
-        lassign [power::levels [file join $folder power.txt] $pins $frequency 15 25 50.0] chain
-        set shift [power::level_shift $chain]
-        if {$shift == 0} break
-        puts stderr "model bench: levels $large do not bracket the chain's 1 dB point, moved by $shift dB"
-        set moved {}
-        foreach pin $large { lappend moved [expr {$pin + $shift}] }
-        set large $moved
-    }
+    # the whole chain on the power bench's levels
+    lassign [deck::power_levels $code $frequency] pins chain figures runs
+    puts "level_runs = $runs"
     foreach pin $pins index {1 2 3 4} { puts "pin_level${index}_dbm = $pin" }
     lassign [power::p1db $chain] chain_pin chain_pout chain_gain
-    lassign [power::p1db [model_levels $table $corner $pins]] model_pin model_pout model_gain
-    foreach level [model_levels $table $corner $pins] index {1 2 3 4} {
+    set model [model_levels $table $corner $pins]
+    lassign [power::p1db $model] model_pin model_pout model_gain
+    foreach level $model index {1 2 3 4} {
         puts [format "model_pout_level${index}_dbm = %.3f" [lindex $level 1]]
     }
     foreach level $chain index {1 2 3 4} {

@@ -45,7 +45,7 @@ proc sweep_main {} {
 }
 
 proc sweep_row {pin view pout idd vdd} {
-    set pae [expr {100.0 * (pow(10.0, $pout / 10.0) - pow(10.0, $pin / 10.0)) * 1e-3 / ($vdd * $idd * 1e-3)}]
+    set pae [power::pae $pin $pout $vdd [expr {$idd * 1e-3}]]
     format "%g,%s,%.3f,%.3f,%.2f,%.2f" $pin $view $pout [expr {$pout - $pin}] $idd $pae
 }
 

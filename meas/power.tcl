@@ -191,12 +191,17 @@ proc power::level_shift {levels} {
     return 0
 }
 
+# power-added efficiency in percent, from input and output power in dBm and the supply current in A
+proc power::pae {pin pout vdd current} {
+    expr {100.0 * (pow(10.0, $pout / 10.0) - pow(10.0, $pin / 10.0)) * 1e-3 / ($vdd * $current)}
+}
+
 # whole analysis of one stepped-drive run
 proc power::analyse {path pins frequency settle measure vdd load} {
     lassign [power::levels $path $pins $frequency $settle $measure $load] levels worst_settling
     lassign [power::p1db $levels] pin_1db pout_1db gain
     set current_1db [power::interpolate $levels $pin_1db 2]
-    set pae [expr {100.0 * (pow(10.0, $pout_1db / 10.0) - pow(10.0, $pin_1db / 10.0)) * 1e-3 / ($vdd * $current_1db)}]
+    set pae [power::pae $pin_1db $pout_1db $vdd $current_1db]
     return [dict create levels $levels gain $gain pin_1db $pin_1db pout_1db $pout_1db \
                 current_1db $current_1db pae $pae settling $worst_settling]
 }

@@ -7,13 +7,16 @@ proc rapp::curve {gain vsat p x} {
     return [expr {$linear / pow(1.0 + pow($linear / $vsat, 2.0 * $p), 1.0 / (2.0 * $p))}]
 }
 
-proc rapp::check_points {points} {
-    if {[llength $points] < 3} { error "a fit needs the small-signal point and at least two more, got [llength $points]" }
+# Points {x y} of a fit: at least minimum pairs of finite numbers, y above zero and x above zero, or at
+# least zero where the input may be zero.
+proc rapp::check_points {points minimum {zero_input 0}} {
+    if {[llength $points] < $minimum} { error "a fit needs at least $minimum points, got [llength $points]" }
     foreach point $points {
         if {[llength $point] != 2} { error "a point is not an input and output pair: $point" }
         lassign $point x y
         if {![string is double -strict $x] || ![string is double -strict $y]} { error "a point is not numeric: $point" }
-        if {!($x > 0.0) || !($y > 0.0) || $x == Inf || $y == Inf} { error "a point is not positive and finite: $point" }
+        set low_input [expr {$zero_input ? $x < 0.0 : !($x > 0.0)}]
+        if {$low_input || !($y > 0.0) || $x == Inf || $y == Inf} { error "a point is not positive and finite: $point" }
     }
 }
 
@@ -66,7 +69,7 @@ proc rapp::best_vsat {gain p points log_low log_high} {
 # point, and the saturation amplitude and smoothness are found by least squares in dB over the others.
 # Returns a dict of gain, vsat, p and the fit's rms error in dB.
 proc rapp::fit {points} {
-    rapp::check_points $points
+    rapp::check_points $points 3
     set points [lsort -real -index 0 $points]
     lassign [lindex $points 0] x0 y0
     set gain [expr {$y0 / $x0}]
@@ -121,7 +124,7 @@ proc rapp::expanding_error_db {gain expand vexp vsat p points} {
 # from a few starts. An expansion below 1e-6 counts as none. Returns a dict as rapp::fit does, with expand and
 # vexp added.
 proc rapp::fit_expanding {points} {
-    rapp::check_points $points
+    rapp::check_points $points 3
     set points [lsort -real -index 0 $points]
     lassign [lindex $points 0] x0 y0
     set gain [expr {$y0 / $x0}]
@@ -178,13 +181,7 @@ proc rapp::expanding_q_error {gain q points} {
 # quiescent current is the lowest swing's, which must be a small-signal point, and k is the least-squares
 # fit of i^2 - iq^2 = k^2 v^2 over the others. Returns {iq k}.
 proc rapp::class_ab_current {points} {
-    if {[llength $points] < 2} { error "a current fit needs the small-signal point and one more, got [llength $points]" }
-    foreach point $points {
-        if {[llength $point] != 2} { error "a point is not a swing and current pair: $point" }
-        lassign $point v i
-        if {![string is double -strict $v] || ![string is double -strict $i]} { error "a point is not numeric: $point" }
-        if {!($v >= 0.0) || !($i > 0.0)} { error "a point has a negative swing or no current: $point" }
-    }
+    rapp::check_points $points 2 1
     set points [lsort -real -index 0 $points]
     set quiescent [lindex $points 0 1]
     set numerator 0.0

@@ -104,6 +104,14 @@ test current-falling {a current that falls with the swing fails} -body {
     rapp::class_ab_current {{0.0 0.05} {1.0 0.04} {2.0 0.03}}
 } -returnCodes error -match glob -result {*does not grow*}
 
+test current-one-point {the small-signal point alone gives no slope} -body {
+    rapp::class_ab_current {{0.01 0.05}}
+} -returnCodes error -match glob -result {a fit needs at least 2 points*}
+
+test current-negative-swing {a negative swing fails} -body {
+    rapp::class_ab_current {{0.0 0.05} {-1.0 0.07}}
+} -returnCodes error -match glob -result {*not positive*}
+
 test current-garbled {a point that is not a number fails} -body {
     rapp::class_ab_current {{0.0 0.05} {1.0 lots}}
 } -returnCodes error -match glob -result {*not numeric*}
