@@ -8,7 +8,7 @@ interstage transformer, and a parallel-series combining transformer (PSCT) sums 
 cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
 SoC builds into its own logic, and the code found is kept in the SoC's fuses.
 
-Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 77742e5, with the drawn
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 084e654, with the drawn
 core's merged extraction in all four core positions and the driver, bias, replica and comparator as
 schematics. The coils are the lumped coupled-inductor model of the
 PSCT and the other transformers, not an EM simulation.
@@ -79,7 +79,7 @@ The power, S-parameter and model benches search at 27 C on their corner's proces
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
 its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
-77742e5, on the chain with the drawn core extracted, except where the bench column says otherwise.
+084e654, on the chain with the drawn core extracted, except where the bench column says otherwise.
 
 ============================================== ========== ======== ======== ======== ======== ===============
 Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
@@ -182,7 +182,7 @@ model bench (``make model-table``). A chip simulation instantiates ``pa_model`` 
 the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
 the signed envelope at RFIN.
 
-Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 77742e5:
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 084e654:
 
 ========== =================== =================== ===========
 Corner     Model (dBm)         Transistors (dBm)   Difference

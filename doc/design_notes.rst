@@ -422,5 +422,5 @@ default, with the trimmed current within 0.0008 points, and the IREF-open search
 trim, IREF-open and system decks now take it. The system deck's gain in its RF window moves by 0.009 dB,
 and ``make`` takes 173 CPU-seconds. The benches whose figures are RF waveforms keep the default: on the
 chain's four-level run 0.1 pC saved 13% and moved the 1 dB point by 0.012 dB. The whole run of 77742e5
-then took 21.3 minutes and 127 CPU-minutes, with every figure as before but the trim bench's currents (within
+then took 21.3 minutes and 127 CPU-minutes, and that of 084e654 19.5 minutes and 115, with every figure as before but the trim bench's currents (within
 0.0008 points) and the system deck's gain (within 0.04 dB).

@@ -43,7 +43,7 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the last whole run, `.ci/run` on a clean clone of revision 77742e5 with an empty HOME.
+All figures come from the last whole run, `.ci/run` on a clean clone of revision 084e654 with an empty HOME.
 Both configurations ended SIGNOFF PASS: `signoff/pa.toml` with all 22 rows met and its three planted faults
 caught, and `signoff/pa_core.toml` with the drawn core DRC and LVS clean. Every bench of `signoff/pa.toml`
 simulates the drawn core's merged extraction in all four core positions, with the straps, leads and source
@@ -145,27 +145,27 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
 then both configurations side by side.
 
-`.ci/run` on a clean clone of 77742e5 with an empty HOME, on 8 cores with nothing else running, took 21.3
-minutes of wall time and 127 CPU-minutes, within the 30 minutes aimed at. The rows of `signoff/pa.toml`
-took 17.2 minutes and its three faults 3.2 after them, while `signoff/pa_core.toml` ran beside them.
+`.ci/run` on a clean clone of 084e654 with an empty HOME, on 8 cores with nothing else running, took 19.5
+minutes of wall time and 115 CPU-minutes, within the 30 minutes aimed at. The rows of `signoff/pa.toml`
+took 15.8 minutes and its three faults 2.9 after them, while `signoff/pa_core.toml` ran beside them.
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
 command benches print their own CPU seconds; the others are the wall time of the run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 73 s | 64 s | 73 s | 75 s |
-| trim, one of the 20 mismatch samples at tt | 68 to 85 s | | | |
-| trim_iref_open | 66 s | | 61 s | |
-| system | 120 s | 110 s | 114 s | 118 s |
-| power (27 C search, then one four-level run) | 322 s CPU | 271 s CPU | 355 s CPU | 399 s CPU |
-| model (27 C search, two block runs, model, whole chain) | 434 s CPU | 376 s CPU | 464 s CPU | 489 s CPU |
-| sparam (27 C search, then S-parameters) | 78 s CPU | 72 s CPU | 75 s CPU | 82 s CPU |
-| startup | 14 s | 13 s | 15 s | 13 s |
-| oddmode | 121 s | 126 s | 123 s | 126 s |
+| trim | 75 s | 63 s | 68 s | 71 s |
+| trim, one of the 20 mismatch samples at tt | 58 to 75 s | | | |
+| trim_iref_open | 64 s | | 62 s | |
+| system | 99 s | 97 s | 106 s | 104 s |
+| power (27 C search, then one four-level run) | 291 s CPU | 258 s CPU | 327 s CPU | 348 s CPU |
+| model (27 C search, two block runs, model, whole chain) | 389 s CPU | 356 s CPU | 437 s CPU | 464 s CPU |
+| sparam (27 C search, then S-parameters) | 74 s CPU | 66 s CPU | 72 s CPU | 76 s CPU |
+| startup | 12 s | 12 s | 13 s | 12 s |
+| oddmode | 124 s | 131 s | 125 s | 124 s |
 | logic | under 1 s | | | |
-| flow (synthesis to routing, then two timing sessions) | 116 s | | | |
-| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 194 s in all | | | |
+| flow (synthesis to routing, then two timing sessions) | 114 s | | | |
+| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 174 s in all | | | |
 
 `make` runs the system deck at tt, which took 173 CPU-seconds on the drawn core (`signoff sim`, user and
 system time), within the 3 CPU-minutes aimed at.
