@@ -413,14 +413,15 @@ The rows of ``signoff/pa.toml`` took 25.6 minutes with the cores full, and signo
 after them, which added 6.8 minutes. The system deck (``make``) was tried once without its 1 ns largest
 step: 248 CPU-seconds against 234, as the step follows the transient's error control there.
 
-The trim deck then showed where the time goes. Copies of the 27 C search deck of the whole run of 3a25b6a,
-run by ngspice alone at tt, took 167 CPU-seconds as they stood, and neither a
-looser absolute current or voltage tolerance nor a looser truncation factor moved it by more than 4%, but
-the charge tolerance did: 106 CPU-seconds at 0.1 pC and 78 at 0.3 pC, against the default 0.01 pC. So the
-devices' charges, not the node voltages or branch currents, hold the step down through the search. At 0.3 pC every corner and all 20 mismatch samples end on the same code as with the
-default, with the trimmed current within 0.0008 points, and the IREF-open search still raises fail. The
-trim, IREF-open and system decks now take it. The system deck's gain in its RF window moves by 0.009 dB,
-and ``make`` takes 173 CPU-seconds. The benches whose figures are RF waveforms keep the default: on the
-chain's four-level run 0.1 pC saved 13% and moved the 1 dB point by 0.012 dB. The whole run of 77742e5
-then took 21.3 minutes and 127 CPU-minutes, and that of 084e654 19.5 minutes and 115, with every figure as before but the trim bench's currents (within
-0.0008 points) and the system deck's gain (within 0.04 dB).
+The trim deck then showed where the time goes. Copies of the 27 C search deck of the whole run of 3a25b6a, run
+by ngspice alone at tt, took 167 CPU-seconds as they stood, and neither a looser absolute current or voltage
+tolerance nor a looser truncation factor moved it by more than 4%, but the charge tolerance did: 106
+CPU-seconds at 0.1 pC and 78 at 0.3 pC, against the default 0.01 pC. So the devices' charges, not the node
+voltages or branch currents, hold the step down through the search. At 0.3 pC every corner and all 20 mismatch
+samples end on the same code as with the default, with the trimmed current within 0.0008 points, and the
+IREF-open search still raises fail. The trim, IREF-open and system decks now take it. The system deck's gain
+in its RF window moves by 0.009 dB, and ``make`` takes 173 CPU-seconds. The benches whose figures are RF
+waveforms keep the default: on the chain's four-level run 0.1 pC saved 13% and moved the 1 dB point by 0.012
+dB. The whole run of 77742e5 then took 21.3 minutes and 127 CPU-minutes, and that of 084e654 19.5 minutes and
+115, with every figure as before but the trim bench's currents (within 0.0008 points) and the system deck's
+gain (within 0.04 dB).
