@@ -41,6 +41,7 @@ unit:
 	tclsh tests/test_ringdown.tcl
 	tclsh tests/test_merge.tcl
 	tclsh tests/test_rapp.tcl
+	tclsh tests/test_stress.tcl
 	$(MAKE) --no-print-directory model-test
 
 # drawn core, from the kit's device generators

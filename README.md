@@ -136,7 +136,8 @@ judges every row of the specification at every corner. Its last line is the verd
 coupling eigenvalue (`meas/psct.py`), the DFT, settling, level shift and 1 dB point of the power bench
 (`meas/power.tcl`, with each stage's gain and the supply's ring), the stability factor and gain of the
 S-parameter bench (`meas/sparam.tcl`), the odd-mode ring-down (`meas/ringdown.tcl`) and the merge of the
-extracted netlist (`layout/merge.tcl`), the Rapp fits of the model bench (`meas/rapp.tcl`), and the
+extracted netlist (`layout/merge.tcl`), the Rapp fits of the model bench (`meas/rapp.tcl`), the peak
+terminal voltages and the output's spurious lines of the stress benches (`meas/stress.tcl`), and the
 real-number model's known answers and refused parameter tables (`tests/model/`).
 `make logic` runs the self-checking trim-logic testbench with its reset test.
 
