@@ -396,6 +396,69 @@ Trim logic for production
 - The platform reads the ABC clock period from a variable named ``clk_period`` or a literal ``-period`` in
   the SDC, so a clock variable of another name gave ABC 0 ps. The SDC uses ``clk_period``.
 
+Device stress at full drive
+---------------------------
+
+Bench stress drives the chain at 10 dBm available from 50 ohm and prints the largest terminal voltages of
+each RF device group over 20 cycles after 15 to settle. Bench stress_vswr does the same at ff_cold into four
+loads on the VSWR 3:1 circle. Two failures were met while building them. The figures come from ``signoff
+sim`` with the drawn core's merged extraction in all four core positions and the other blocks as schematics.
+
+Peaks falling through the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bench refused its own run at ff_cold. It asked the peaks of the window's two halves to agree
+within 1%, and they differed by 2.3%. The chain's envelope overshoots after the drive comes on: the core
+cascode's Vds, cycle by cycle, climbs to 2.950 V at cycle 13 and falls to 2.883 V by cycle 30, where a
+60-cycle run holds it. A drive brought in over 8 cycles with a raised cosine only moved the overshoot 4
+cycles later (2.951 V at cycle 17). The window therefore holds the overshoot's tail, and the figure at ff_cold
+reads up to 0.06 V high (2.943 V). We kept the 15 settling cycles and now refuse only a peak that grows by more
+than 1% from the first half of the window to the second, because a falling one errs on the safe side. The
+same tail gives the largest line off the harmonics, in the bin next to the carrier (2.3275 GHz), at -44.0 to
+-53.3 dBc under the four loads.
+
+Core cascodes on the VSWR 3:1 circle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold the 150 ohm load puts 4.71 V across the cascode of core 1 (Vgd 4.18 V), and 30 + j40 ohm puts
+3.62 V across it (Vgd 3.16 V), against the kit's 3.0 V. 16.7 ohm and 30 - j40 ohm stay inside (2.72 and
+2.74 V), and so do the driver's devices, with 2.99 V across its cascode at 150 ohm. The cascode's gate is
+shared by both sides and held at AC ground by 21.6 pF, so all of the drain's swing above the cascode's
+source falls across the cascode. Into 150 ohm the drain of core 1 reaches 6.19 V (1.83 V mean, 2.76 V at
+2.45 GHz and 1.28 V at 4.9 GHz, in phase), while the source stays below 1.48 V.
+
+Three fixes were tried on copies of the circuit outside the tree, each with the same bench at ff_cold and
+then with bench power at ss_hot, where the unchanged chain gives 19.47 dB of small-signal gain, a 1 dB
+point of 24.33 dBm and 25.4% PAE. The cascode figures are for 150 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fix
+     - Core cascode Vds, Vgd
+     - Power at ss_hot
+   * - Series trap at 4.9 GHz (0.527 nH and 2 pF of MIM) from every primary end to VSS, with the tuning
+       MIM cut from 4.1 to 1.44 pF to keep the carrier tuned. The drain's second harmonic falls to 0.42 V.
+     - 3.48 V, 2.89 V
+     - not run (output into 150 ohm up 0.36 dB)
+   * - A cascode gate for each side, fed from the cascode bias through 200 ohm of rppd with 4 pF of MIM to
+       VSS, so that it follows the drain (0.86 V at 2.45 GHz) and the input device takes a share. Every
+       bound is met under all four loads, the worst being 2.75 V across the driver's cascode at 30 - j40
+       ohm.
+     - 2.30 V, 2.24 V
+     - 15.2 dB, 22.49 dBm, 17.2% (a level settled only to 0.73%)
+   * - The trap with a gate for each side on 12 pF. The driver's cascode reads 2.71 V.
+     - 2.62 V, 2.32 V
+     - 16.9 dB, 23.73 dBm, 22.1% (a level settled only to 0.76%)
+
+A cascode gate that follows the drain costs gain in both stages. With 12 pF the core's own stage lost 1.1 dB
+and the driver's stage 1.5 dB, so the cores' gates also load the interstage differently. None of the three
+holds the specification's 24 dBm at ss_hot, and each changes the drawn core or the output network, so none
+is committed. The VSWR rows that fail stand in ``signoff/pending``. The power figures and the second fix's
+stress figures come from ``signoff sim`` on copies of the tree, with the drawn core's merged extraction
+edited to match its edited schematic. The first and third fixes' stress figures come from the bench's own
+150 ohm deck, edited and run by ngspice.
+
 Time of CI
 ----------
 
