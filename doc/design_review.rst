@@ -181,3 +181,75 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - serious
      - Included project files are written inline with ``$ROOT`` put in; a bench that prints nothing fails.
      - Benches ``power`` and ``sparam`` at every corner.
+
+Beyond the specification
+------------------------
+
+The plan's section on work beyond the specification (the drawn driver, the band at every crossing, device
+stress, the power-down mode, the output detector and the class-E variant) had the same review once the
+specification stood. The cases below came from it, and the last one from CI on a slower machine of the same
+kind. Parts not built yet are named as the part that will cover the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - A turn-on row judged on a microsecond of 2.45 GHz carrier needs 2,450 carrier cycles, 55 to 71
+       CPU-minutes a corner at 1.35 to 1.73 CPU-seconds a cycle, so each run alone exceeds CI's time. A
+       detector settling row on the whole chain costs as much.
+     - serious
+     - The enable bench runs the bias transient with the carrier off at a coarse step and turns the carrier
+       on for 15 + 25 cycles ending at 1.0 us, and again at 3 us for the settled figure. Detector settling
+       is judged on a block bench driven through the combiner's output impedance.
+     - The power-down mode and the output detector, not built yet: their enable and detector benches, with
+       their CPU time in the README.
+   * - 25
+     - The class-E figures assumed an RF-choke class-E, which at 9 ohm a side needs about 1.33 pF a switch,
+       while the drawn class-AB core puts 3.48 pF on each drain, so that class-E works only up to about 0.9
+       GHz. Run as a finite-feed class-E, its second harmonic sees the primary's even-mode inductance against
+       the drain capacitance (near -j137 ohm at 2f0 where about -j9.3 ohm is wanted), and a peak factor near
+       3.9 puts the cascode over 3.0 V. The ideal output at 0.95 V is 25.4 dBm, and 2 ohm of switch
+       resistance loses about 1.1 dB of it.
+     - serious
+     - The variant gets its own switch core sized to its network's shunt capacitance, or a finite-feed
+       network derived from its equations. An AC run shows the 2f0 impedance, and VDDE's range follows from
+       the network's peak factor against the stress bounds before any row is set.
+     - The class-E variant, not built yet: its power, PAE and stress rows at every corner.
+   * - 26
+     - Class-E output power goes as VDDE squared, so 0.3 to 1.05 V gives at most 10.9 dB of range, and
+       drive feedthrough narrows it further. A 12 dB range row could never pass.
+     - serious
+     - The power sweep runs from 0.2 V (14.4 dB ideal) to VDDE's upper limit. The 12 dB bound stays.
+     - The class-E variant, not built yet: its power-control row.
+   * - 27
+     - The detector row asked for 28 dBm at every corner, but 10 dBm of drive gives about 26 dBm at
+       ss_hot, so the top of the range could not be reached there.
+     - moderate
+     - The detector is judged from 12 dBm up to the lower of 28 dBm and the corner's own output at 10 dBm
+       of drive, which the bench prints.
+     - The output detector, not built yet: its accuracy row at every corner.
+   * - 28
+     - The stress bench bound only Vds, Vgs and Vgd at 3.0 V, while the same model card gives 1.6 V for
+       VDB and VSB, which every cascode drain on 1.8 V exceeds at rest. The claim that every device stays
+       inside the card's limits was therefore false.
+     - moderate
+     - The junction voltages are printed against the card's 1.6 V (its VGB_MAX is 3.0 V) and not bound,
+       because no other source for them is on this machine. The datasheet says so. Vds, Vgs and Vgd stay
+       bound at 3.0 V.
+     - Rows ``stress_*`` of bench ``stress`` at every corner and ``vswr_*`` of bench ``stress_vswr`` at
+       ff_cold, with the junction rows printed; the datasheet's absolute maximum ratings.
+   * - 29
+     - Measured: CI on a clean clone, on an 8-core machine whose ngspice runs took about 2.9 times the
+       CPU time of the machine that last ran it, took 57 minutes and failed. The power bench at ff_cold and
+       the model bench at ss_cold had not finished within their 20-minute time-outs. At that speed on 2
+       cores the suite would take about three hours, against CI's limit of 120 minutes.
+     - serious
+     - The suite's CPU is cut by measured accuracy, and every command bench's time-out holds at least three
+       times its run on the slower machine.
+     - CI's wall time and each bench's CPU time in the README.
