@@ -20,13 +20,17 @@ Bdrive emf 0 V = v(envelope) * sin(2 * pi * f0 * time)
 Rsource emf rfin 50
 Rload rfout 0 50
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at 6 ps (68 points a cycle), because gear damps the carrier. Against gear at 2 ps
+* it reads the 1 dB point 0.019 dB low at ss_hot and 0.022 dB low at ss_cold, where gear at 4 ps read it
+* 0.022 and 0.015 dB low, at about three quarters of the CPU (129 against 168 s at ss_hot, code 119). At
+* 8 ps the point at ss_cold fell 0.029 dB further.
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
 save v(rfout) i(Vsupply) v(icore) v(vdd) v(emf) xtop.dinp xtop.dinn xtop.doutp xtop.doutn xtop.g1p xtop.g1n
 + xtop.o1p xtop.o1n
-tran 4p 65.31n 0 4p
+tran 6p 65.31n 0 6p
 let iq_corner_ma = 1e3 * v(icore)[0]
 echo "iq_corner_ma = $&iq_corner_ma"
 let out = v(rfout)
