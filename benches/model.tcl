@@ -12,8 +12,12 @@ set omega [expr {2.0 * acos(-1.0) * $frequency}]
 
 # the driver block's drive levels, available power in dBm; the first is small-signal
 set drive_pins {-20 0 2 4 6 8 10}
-set block_cycles 30
-set block_settle 15
+
+# Each block level runs 20 cycles and is measured over the 7 after 12 of settling. Against 30 cycles with 15
+# of settling, the model's 1 dB point moved by 0.011 dB at ss_hot, less than the 0.025 dB by which 45 cycles
+# with 30 of settling move it, and the two block runs take a third of their CPU (42 against 130 s).
+set block_cycles 20
+set block_settle 12
 
 # complex numbers as {re im}
 namespace eval complex {}
@@ -59,6 +63,14 @@ proc block_levels {path amplitude_columns mean_columns count} {
         lappend result $entry
     }
     return $result
+}
+
+# level length and stop time of a block deck with the given number of levels
+proc block_timing {count} {
+    global frequency block_cycles
+    set stop [expr {1e9 * $count * $block_cycles / $frequency + 0.01}]
+    list {^\.param f0=.*$} ".param f0=$frequency period=\{1 / f0\} level=\{$block_cycles * period\}" \
+        {^(tran \S+) \S+} [format {\1 %.5gn} $stop]
 }
 
 proc dbm_to_vin {pin} { expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $pin / 10.0))} }
@@ -193,7 +205,7 @@ proc fit_model {code corner} {
     set drive [deck::run model_drive "Driver into the interstage" [deck::header] \
         [deck::body benches/model_drive.sp [list {^\.param bit7=.*$} $bits \
             {^\.param rgate=.*$} ".param rgate=$rgate cgate=$cgate" \
-            {^\.param pin0=.*$} [level_params pin $drive_pins]]]]
+            {^\.param pin0=.*$} [level_params pin $drive_pins] {*}[block_timing [llength $drive_pins]]]]]
     set drive_levels [block_levels [file join $folder model_drive.txt] gate {idrive ibias} \
         [llength $drive_pins]]
     set drive_points {}
@@ -223,7 +235,7 @@ proc fit_model {code corner} {
     set core [deck::run model_core "One core into its share of the combiner" [deck::header] \
         [deck::body benches/model_core.sp [concat [list {^\.param bit7=.*$} $bits] $load [list \
             {^\.param rsource=.*$} ".param rsource=$rsource lsource=$lsource csource=$csource" \
-            {^\.param emf0=.*$} [level_params emf $emfs]]]]]
+            {^\.param emf0=.*$} [level_params emf $emfs]] [block_timing [llength $emfs]]]]]
     set core_levels [block_levels [file join $folder model_core.txt] {drain gate} icore \
         [llength $emfs]]
 

@@ -9,7 +9,7 @@ Model block: one extracted core into its share of the combiner, driven through i
 .param rload=19 lfeed=2n rfeed=0.53 cload=0.1p
 .param rsource=100 lsource=1n csource=1n
 .param emf0=0.01 emf1=0.1 emf2=0.2 emf3=0.3 emf4=0.4 emf5=0.5 emf6=0.6
-.param f0=2.45g period={1 / f0} level={30 * period}
+.param f0=2.45g period={1 / f0} level={20 * period}
 
 .include model_core_die.spice
 
@@ -29,12 +29,14 @@ Rsourcen emfn sn1 {rsource / 2}
 Lsourcen sn1 sn2 {lsource / 2}
 Csourcen sn2 dn {2 * csource}
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at 8 ps, because gear damps the carrier, at half of gear's CPU at 4 ps. The
+* model's 1 dB point moved by 0.004 dB (ss_hot).
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
 save v(envelope) v(i1p) v(i1n) v(o1p) v(o1n) vcore#branch
-tran 4p 85.72n 0 4p
+tran 8p 57.15n 0 8p
 let emf = v(envelope)
 let gate = v(i1p) - v(i1n)
 let drain = v(o1p) - v(o1n)

@@ -7,9 +7,9 @@ Model block: input balun and driver into the interstage, each core's gates stand
 .param bit7=0 bit6=1 bit5=0 bit4=0 bit3=1 bit2=1 bit1=1 bit0=1
 .param rgate=186 cgate=4.8p
 
-* seven drive levels of 30 cycles each, available power from 50 ohm in dBm
+* seven drive levels of 20 cycles each, available power from 50 ohm in dBm
 .param pin0=-20 pin1=0 pin2=2 pin3=4 pin4=6 pin5=8 pin6=10
-.param f0=2.45g period={1 / f0} level={30 * period}
+.param f0=2.45g period={1 / f0} level={20 * period}
 .param emf0={sqrt(8 * 50 * 1e-3 * pwr(10, pin0 / 10))} emf1={sqrt(8 * 50 * 1e-3 * pwr(10, pin1 / 10))}
 .param emf2={sqrt(8 * 50 * 1e-3 * pwr(10, pin2 / 10))} emf3={sqrt(8 * 50 * 1e-3 * pwr(10, pin3 / 10))}
 .param emf4={sqrt(8 * 50 * 1e-3 * pwr(10, pin4 / 10))} emf5={sqrt(8 * 50 * 1e-3 * pwr(10, pin5 / 10))}
@@ -86,7 +86,9 @@ Lgate4n gl4n i4n {strap_lgate}
 Rload4 i4p i4n {rgate}
 Cload4 i4p i4n {cgate}
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration at 8 ps, because gear damps the carrier, at half of gear's CPU at 4 ps. The
+* model's 1 dB point moved by 0.004 dB (ss_hot).
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
@@ -100,7 +102,7 @@ echo "ydrain_re = $&ydrain_re"
 echo "ydrain_im = $&ydrain_im"
 
 save v(envelope) v(i1p) v(i1n) vdrive#branch vbias#branch
-tran 4p 85.72n 0 4p
+tran 8p 57.15n 0 8p
 let emf = v(envelope)
 let gate = v(i1p) - v(i1n)
 let idrive = -vdrive#branch
