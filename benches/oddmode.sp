@@ -14,8 +14,10 @@ Rload rfout 0 50
 * Each kick is 0.5 pC (5 mA for 80 ps between 20 ps edges), small enough to stay linear. The sources
 * reach the cores' nets by their flattened names. A source across the two sides of a core injects no net
 * charge, so an antiphase kick starts no common mode. The kicks run in the order of the columns written
-* below, one every 10 ns from 2 ns, because meas/ringdown.tcl finds each kick from that order.
-.param first=2n spacing=10n width=80p edge=20p kick=5m
+* below, one every 6 ns from 2 ns, because meas/ringdown.tcl finds each kick from that order. The slowest
+* ring (near 2.3 GHz) needs 5.4 ns for its late window, and the decay of each kick moved by at most 0.007
+* against 10 ns spacing.
+.param first=2n spacing=6n width=80p edge=20p kick=5m
 .param kick1={first} kick2={first + spacing} kick3={first + 2 * spacing} kick4={first + 3 * spacing}
 .param kick5={first + 4 * spacing} kick6={first + 5 * spacing} kick7={first + 6 * spacing}
 
@@ -48,14 +50,18 @@ Icdn 0 xtop.o1n PULSE(0 {kick} {kick6} {edge} {edge} {width})
 Icgp 0 xtop.g1p PULSE(0 {kick} {kick7} {edge} {edge} {width})
 Icgn 0 xtop.g1n PULSE(0 {kick} {kick7} {edge} {edge} {width})
 
+.options method=trap reltol=1e-4
+
 .control
 set num_threads=1
 save i(Vsupply) xtop.o1p xtop.o1n xtop.o2p xtop.o2n xtop.o3p xtop.o3n xtop.o4p xtop.o4n
 + xtop.g1p xtop.g1n xtop.g2p xtop.g2n xtop.g3p xtop.g3n xtop.g4p xtop.g4n
 
-* The step is held at 5 ps throughout, because gear damps a slowly decaying mode at larger steps and
-* would hide it. The operating point holds the idle current to 0.01%, so the first kick needs no settling.
-tran 5p 72n 0 5p
+* Trapezoidal integration at a step held at 4 ps, because gear damps the rings. Gear at 5 ps read the worst
+* decay at tt as 0.118 where gear at 1.25 ps and trapezoidal at 1.25 ps read 0.20, and 4 ps trapezoidal
+* reads every kick within 0.013 of them. The operating point holds the idle current to 0.01%, so the first
+* kick needs no settling.
+tran 4p 44n 0 4p
 
 * idle point
 let isupply = -i(Vsupply)
