@@ -12,7 +12,10 @@ Rload rfout 0 50
 
 * A charge tolerance of 0.3 pC lets the search take long steps, as in bench trim. Against the default the
 * search ends on the same code, and the gain in the RF window moves by 0.009 dB, at 57% of the CPU time.
-.options method=gear reltol=1e-4 chgtol=3e-13
+* The search needs bench trim's tolerances (see there), and noopiter as there. Gear at 1e-3 read the RF
+* window's gain 0.31 dB low, and trapezoidal integration at 3e-4 ended the search at ff_hot_low on code
+* 44 with fail raised, so only noopiter is new here.
+.options method=gear reltol=1e-4 chgtol=3e-13 noopiter
 
 .control
 set num_threads=1

@@ -10,10 +10,10 @@ Trim search with the IREF pin open, as on a die whose tester reference is missin
 Rsource rfin 0 50
 Rload rfout 0 50
 
-* A charge tolerance of 0.3 pC lets the search's slow stretches take long steps. Against the default, every
-* corner and all 20 mismatch samples end on the same code with the trimmed current within 0.001 points, at
-* under half of the CPU time (78 against 167 CPU-seconds for the search at 27 C, tt).
-.options method=gear reltol=1e-4 chgtol=3e-13
+* With IREF open every decision is taken 0.25 V from the comparator's threshold, so this deck can take a
+* relative tolerance of 1e-3, which bench trim cannot (see there): the search still ends on code 0 with
+* fail raised at tt and ss_cold, at two thirds of the CPU.
+.options method=gear reltol=1e-3 chgtol=3e-13 noopiter
 
 .control
 set num_threads=1
