@@ -15,7 +15,7 @@ Rload rfout 0 50
 * Plain Newton never finds this operating point at any corner, so noopiter goes straight to gmin stepping,
 * which lands on the same point 100 iterations sooner. Looser tolerances moved codes: at a relative
 * tolerance of 5e-4 or more, or a looser truncation factor (xtrtol), the search at ff_hot_low ended on 44
-* where 1e-4, 2e-4 and 5e-5 all end on 43, and sample 18 at tt on 84 against 83.
+* where 1e-4, 2e-4 and 5e-5 all end on 43, and at 1e-3 sample 18 at tt ended on 84 against 83.
 .options method=gear reltol=1e-4 chgtol=3e-13 noopiter
 
 .control

@@ -207,7 +207,10 @@ response by 2 to 3% while the transistors' own capacitance does not follow. At s
 transistors, which give the least gain, meet fast passives that tune the tanks high, and the least in-band
 gain falls to 17.17 dB. These three are listed in ``signoff/pending``.
 
-Every odd and common mode decays at every crossing, with at most 0.05 of a kick left after ten cycles.
+Every odd and common mode decays at every crossing. The odd-mode figures in the table were read with gear
+at 5 ps, which damped the rings. With trapezoidal integration at 4 ps (91bf125, ``signoff sim`` of bench
+oddmode) the fast crossings leave 0.358 (ff_hot_low) and 0.147 (ff_cold_wcs) after ten cycles, against
+0.5.
 
 Runs
 ----

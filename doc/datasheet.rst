@@ -100,9 +100,12 @@ Core current before the search (%)             trim       -0.49    -15.88   -15.
 Core current after the search (%)              trim       -0.00    -0.03    +0.21    +0.38    within 5
 Core current with the 27 C code (%)            power      +0.01    +1.74    +1.96    +0.99
 Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
-Odd-mode ring left after ten cycles            oddmode    0.118    0.059    0.057    0.129    at most 0.5
+Odd-mode ring left after ten cycles            oddmode    0.205    0.098    0.127    0.434    at most 0.5
 Model's 1 dB point less the transistors' (dB)  model      -0.10    +0.35    +0.17    -0.33    within 0.5
 ============================================== ========== ======== ======== ======== ======== ===============
+
+The odd-mode figures come from ``signoff sim`` of bench oddmode at 91bf125 (trapezoidal integration at 4 ps),
+because the whole run of 084e654 integrated it with gear at 5 ps, which damped the rings.
 
 Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after the search lies between
 -1.12% and +2.81%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and

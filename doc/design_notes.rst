@@ -425,3 +425,122 @@ waveforms keep the default: on the chain's four-level run 0.1 pC saved 13% and m
 dB. The whole run of 77742e5 then took 21.3 minutes and 127 CPU-minutes, and that of 084e654 19.5 minutes and
 115, with every figure as before but the trim bench's currents (within 0.0008 points) and the system deck's
 gain (within 0.04 dB).
+
+Cost of verification
+--------------------
+
+CI took 120 CPU-minutes when we summed every run of both configurations on this machine (``signoff sim``
+of each bench at each corner, drawn core, the faults counted as their benches' runs), and on a core 2.9
+times slower two command benches ran into their time-outs. Each RF setting below was judged against a
+finer run of the same deck, and every setting was then checked at all four corners against the deck as it
+was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Setting
+     - CPU, before and after
+     - What moved
+   * - Power run of the chain (benches power and model)
+     - trapezoidal at 6 ps and 1e-3, was gear at 4 ps and 1e-4
+     - 242 and 171 s (ss_hot, side by side)
+     - 1 dB point -0.007 to +0.009 dB, PAE within 0.03 points, stage gains within 0.018 dB
+   * - Model block runs
+     - 20 cycles a level with 12 settling, trapezoidal at 8 ps; were 30 and 15 at gear 4 ps
+     - 132 and 45 s (ss_hot, side by side)
+     - model_p1db -0.010 to +0.008 dB
+   * - Odd-mode kicks
+     - trapezoidal at 4 ps, kicks 6 ns apart; were gear at 5 ps, 10 ns apart
+     - 170 and 111 s (tt, side by side)
+     - the decay, see the note below
+   * - Core bench (``signoff/pa_core.toml``)
+     - trapezoidal at 8 ps and 1e-3, was gear at 4 ps and 1e-4
+     - 41 and 18 s (tt)
+     - 1 dB point within 0.012 dB
+   * - IREF-open search
+     - relative tolerance 1e-3, was 1e-4
+     - 73 and 35 s (tt)
+     - none: code 0 with fail raised at tt and ss_cold
+   * - Trim, system and 27 C search decks
+     - noopiter
+     - 2.6 s less a run
+     - none: every printed figure equal at four corners and 20 samples
+
+For the chain we first compared gear at 4 ps with gear at 2 ps. At ss_hot the 1 dB point was 0.022 dB
+low, and at ss_cold 0.015 dB, so that is the accuracy we held to. Trapezoidal integration does not damp
+the carrier, and at 6 ps it reads the point 0.019 and 0.022 dB low. At 8 ps it read ss_cold 0.051 dB low
+and the settling 0.257% against 0.055%, and at 10 ps ss_hot moved by 0.042 dB, so 6 ps is the largest
+step that holds. The block runs of the model settle more slowly than the chain, so their cycles were
+judged by the model's 1 dB point against 45 cycles with 30 of settling, which moved it by 0.025 dB at
+ss_hot. The figures after the cut come from ``signoff sim`` of benches power, model, sparam, system,
+trim (with its 20 samples), trim_iref_open, oddmode and core at their corners.
+
+The command benches' time-outs are now three times their longest run here times 2.9: 45 minutes for
+power, 51 for model, 14 for sparam and 23 for the flow. The deck benches stay under signoff's 30 minutes
+on that count (system, the longest, needs about 24).
+
+The sum after the cut is 97 CPU-minutes, against the 60 that CI must keep and the 50 aimed at. 50 of the
+97 are trim searches that we could not make cheaper (next note): 28 runs of bench trim (corners, samples
+and the replica fault), 2 of trim_iref_open and 16 searches at 27 C in benches power, sparam and model and
+in the coupling fault. Bench system searches too.
+
+Trim decisions at the comparator's threshold
+--------------------------------------------
+
+A relative tolerance of 1e-3 in the trim deck takes 35 CPU-seconds against 57 for the 27 C search at
+ss_hot, and every sense voltage at the strobes stays within 4 uV. It still moved codes. At ff_hot_low
+the search ended on 44 where the deck as it was, and also 2e-4 and 5e-5, end on 43. Sample 18 at tt
+ended on 84 against 83, and the 27 C search at ff_cold on 40 against 39. At ss_hot_bcs the run stopped
+with "timestep too small" at 620 ns, during the last checks. 5e-4, a looser truncation factor (xtrtol 3
+to 7) and a charge tolerance of 1 pC each moved one of these codes, and trapezoidal integration at 3e-4
+ended the system deck's search at ff_hot_low on 44 with fail raised.
+
+The cause is in the search, not in the tolerance. At several strobes the sense voltage sits within a few
+microvolts of the comparator's threshold at that strobe (at the 27 C search at ss_hot and ff_cold the
+fifth strobe reads -0.774 and -0.785 mV), so the decision hangs on how the latch's regeneration is
+integrated. At ff_cold 2e-4 ends on 40 while 1e-4, 5e-4 and 1e-5 end on 39. A real die has
+the same ambiguity, settled by noise, and the trimmed current then lands one LSB (0.5%) either way. The
+trim decks therefore keep their tolerances. A cheaper search needs a decision that is clear of the
+threshold by more than the integration error, for example a comparator with more gain ahead of its latch,
+which is a circuit change.
+
+The odd-mode bench read its rings low
+-------------------------------------
+
+Gear at 5 ps damps a ring near 10 GHz by about 40% over ten cycles, so bench oddmode read the decays
+low. Gear and trapezoidal integration at 1.25 ps agree within 0.005 on every kick at tt, and the
+worst kick there leaves 0.20, not 0.118. At ff_cold the ring between the drains of cores 1 and 2 (11.7
+GHz) leaves 0.43 to 0.45 (trapezoidal at 4 ps and 2 ps, gear at 1.25 ps), against 0.129 before and the
+row's 0.5. The bench now runs trapezoidal at 4 ps. Its worst decay per corner, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gear at 5 ps
+     - Trapezoidal at 4 ps
+   * - tt
+     - 0.118
+     - 0.205
+   * - ss_hot
+     - 0.059
+     - 0.098
+   * - ss_cold
+     - 0.057
+     - 0.127
+   * - ff_cold
+     - 0.129
+     - 0.434
+
+At the fast crossings the worst kick leaves 0.358 (ff_hot_low) and 0.147 (ff_cold_wcs). The row is
+still met, but at ff_cold with 0.07 to spare. The figures come from ``signoff sim`` of bench oddmode,
+drawn core.
+
+The driver's Rapp fit at ff_cold
+--------------------------------
+
+With the 27 C search ending on 40 at ff_cold (the 1e-3 trim deck above) and the shorter block runs, the
+model bench's expanding Rapp fit of the driver settled on a wrong minimum (0.70 dB of error, vsat 202 V)
+and the model's 1 dB point fell outside its levels. Either change alone gave a good fit (0.013 and
+0.014 dB). With code 39 the fit is as before, but it sits close to that edge at ff_cold.

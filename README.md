@@ -71,8 +71,12 @@ margin is the figure's distance from its limit.
 | Trim-logic testbench failures, unknown outputs after reset (logic) | 0, 0 | | | | 0, 0 | |
 | Routing and antenna violations of the trim logic (flow) | 0 | | | | 0 | |
 | Worst slack with a 5% derate, slow and fast (flow) | 0.38 ns, 0.13 ns | | | | at least 0 | 0.13 ns (fast, hold) |
-| Ring left ten cycles after a kick (oddmode) | 0.118 | 0.059 | 0.057 | 0.129 | at most 0.5 | 0.371 (ff_cold) |
+| Ring left ten cycles after a kick (oddmode) | 0.205 | 0.098 | 0.127 | 0.434 | at most 0.5 | 0.066 (ff_cold) |
 | Search with IREF open ends with fail (trim_iref_open) | fail | | fail | | fail raised | |
+
+The odd-mode row is not from that run. Its deck integrated with gear at 5 ps, which damped the rings and
+read 0.118, 0.059, 0.057 and 0.129. The figures above come from `signoff sim` of bench oddmode at 91bf125,
+trapezoidal at 4 ps (drawn core), which agrees within 0.02 with runs at 1.25 and 2 ps at tt and ff_cold.
 
 The planted faults are caught by their rows at every corner: one of the interstage's four primary to
 secondary couplings written with its sign reversed drops the least gain to 11.6 to 17.2 dB (row gain), the
