@@ -130,8 +130,8 @@ proc deck::code_bits {code} {
 
 # Stepped-drive run of the whole chain at a trim code, for the power and model benches, which source
 # meas/power.tcl. The first guess of the three large levels, 2 dB apart, brackets the 1 dB point at every
-# corner and crossing in one run: with the doubled driver it lies between 2.6 dBm in (ss_cold) and 5.8 dBm
-# in (ss_hot_bcs). When it
+# corner in one run: with the doubled driver it lies between 2.57 dBm in (ff_cold) and 5.61 dBm in (ss_hot).
+# The crossing tt_hot puts it at 6.01 dBm and takes one more run. When it
 # falls outside, the levels move one step per run, at most three more times, so they reach 6 dB either way,
 # and a move that undoes the one before ends the search. Returns the input powers, {pin pout current} per
 # level, the last run's printed figures and the number of runs.

@@ -201,7 +201,7 @@ XRDD dp dn vss rppd w=4u l=1.32u
 * driver's gates alone, with no MIM across them, so the passives' corner cannot pull it against the
 * transistors. The driver is wide enough that its gates swing little at the chain's 1 dB point, which
 * keeps the detuning with drive small. The primary is tuned by 1.26 pF of MIM. The match is traded for
-* the stagger of the two tanks and lies between -4 and -6.5 dB in the band.
+* the stagger of the two tanks, so S11 lies between -4.8 and -6.3 dB in the band at typical.
 .param bal_lp=0.85n bal_ls=0.38n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
 .param bal_lsh={bal_ls / (2 * (1 + bal_khalf))}
 .param bal_rp={2 * 3.14159265 * bal_f * bal_lp / bal_q}
