@@ -34,25 +34,25 @@
 .param psct_kx3={psct_kedge * (1 + psct_khalf) / 2 / 27}
 
 * Parallel-series combining transformer
-* Primaries feed the cores' drains from VDD through their centre taps. The secondary runs from rfout
-* through S1 and S2 to vss. The primaries' tuning capacitors are in pa_output.
-.subckt pa_psct p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout vss
+* Primaries feed the cores' drains through their centre taps (ct1 to ct4). The secondary runs from rfout
+* through S1 and S2 to vss. The primaries' tuning capacitors and the centre taps' feeds are in pa_output.
+.subckt pa_psct p1p p1n p2p p2n p3p p3n p4p p4n ct1 ct2 ct3 ct4 rfout vss
 * primary halves
 L1a p1p n1a {psct_lh}
-R1a n1a vdd {psct_rh}
-L1b vdd n1b {psct_lh}
+R1a n1a ct1 {psct_rh}
+L1b ct1 n1b {psct_lh}
 R1b n1b p1n {psct_rh}
 L2a p2p n2a {psct_lh}
-R2a n2a vdd {psct_rh}
-L2b vdd n2b {psct_lh}
+R2a n2a ct2 {psct_rh}
+L2b ct2 n2b {psct_lh}
 R2b n2b p2n {psct_rh}
 L3a p3p n3a {psct_lh}
-R3a n3a vdd {psct_rh}
-L3b vdd n3b {psct_lh}
+R3a n3a ct3 {psct_rh}
+L3b ct3 n3b {psct_lh}
 R3b n3b p3n {psct_rh}
 L4a p4p n4a {psct_lh}
-R4a n4a vdd {psct_rh}
-L4b vdd n4b {psct_lh}
+R4a n4a ct4 {psct_rh}
+L4b ct4 n4b {psct_lh}
 R4b n4b p4n {psct_rh}
 
 * secondary halves
@@ -123,13 +123,39 @@ K4bS1 L4b LS1 {psct_kfar2}
 KS12 LS1 LS2 -0.0075
 .ends pa_psct
 
-* Output network: the combiner with the primaries' tuning capacitors
+* centre-tap feed line
+.param feed_l=0.5n feed_r=0.15
+
+* Output network: the combiner with the primaries' tuning capacitors and centre-tap traps
 * Each drain has 4.1 pF of MIM to vss, which with the core's own 1.74 pF (differential) tunes its primary
 * to a real load at 2.45 GHz. They sit drain to ground rather than across the primary because the
 * primary's even-mode inductance (its halves in opposition) would otherwise resonate with the device
 * capacitance near the second harmonic and lift the drains' second-harmonic swing.
 .subckt pa_output p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout vss
-XPSCT p1p p1n p2p p2n p3p p3n p4p p4n vdd rfout vss pa_psct
+XPSCT p1p p1n p2p p2n p3p p3n p4p p4n ct1 ct2 ct3 ct4 rfout vss pa_psct
+
+* centre-tap traps
+* The drains' second harmonic is in phase at both ends of a primary, so it flows through both halves into
+* the centre tap, where the carrier is at rest. Each centre tap has 7.3 pF of MIM to vss and takes VDD
+* through a 0.5 nH feed line (TopMetal2, 50 um wide and 700 um long, 0.15 ohm). Above the feed's own
+* resonance near 2.6 GHz the pair looks like 5.2 pF, which with the half-primary and the drain strap makes a
+* series resonance at 4.9 GHz, so each drain sees a short at the second harmonic. With the centre taps tied
+* straight to VDD the half-primaries resonated with the tuning MIM near 5.4 GHz, and into 150 ohm the drains
+* peaked at 6.2 V with 1.3 V of second harmonic. The carrier's odd mode does not reach the centre taps.
+XCCT1 ct1 vss cap_cmim w=70u l=70u
+XCCT2 ct2 vss cap_cmim w=70u l=70u
+XCCT3 ct3 vss cap_cmim w=70u l=70u
+XCCT4 ct4 vss cap_cmim w=70u l=70u
+LFEED1 ct1 feed1 {feed_l}
+RFEED1 feed1 vdd {feed_r}
+LFEED2 ct2 feed2 {feed_l}
+RFEED2 feed2 vdd {feed_r}
+LFEED3 ct3 feed3 {feed_l}
+RFEED3 feed3 vdd {feed_r}
+LFEED4 ct4 feed4 {feed_l}
+RFEED4 feed4 vdd {feed_r}
+
+* tuning capacitors
 XC1p p1p vss cap_cmim w=52u l=52u
 XC1n p1n vss cap_cmim w=52u l=52u
 XC2p p2p vss cap_cmim w=52u l=52u
