@@ -50,9 +50,17 @@ Rdrainp d1p dlp {strap_rdrain}
 Ldrainp dlp o1p {strap_ldrain}
 Rdrainn d1n dln {strap_rdrain}
 Ldrainn dln o1n {strap_ldrain}
-Lfeedp o1p feedp {lfeed / 2}
-Rfeedp feedp vdd {rfeed}
-Rfeedn vdd feedn {rfeed}
-Lfeedn feedn o1n {lfeed / 2}
+
+* The feed halves are coupled so that the core's drains see the primary's even-mode inductance, and
+* their centre tap has the combiner's second-harmonic trap, as in pa_output.
+.param feed_ratio={psct_lp * (1 - psct_khalf) / ((1 + psct_khalf) * lfeed)}
+.param kfeed={(1 - feed_ratio) / (1 + feed_ratio)}
+Lfeedp o1p feedp {lfeed / (2 * (1 + kfeed))}
+Rfeedp feedp tap {rfeed}
+Rfeedn tap feedn {rfeed}
+Lfeedn feedn o1n {lfeed / (2 * (1 + kfeed))}
+Kfeed Lfeedp Lfeedn {kfeed}
+XTAP tap vdd 0 pa_centre_tap
+
 Rload o1p o1n {rload}
 Cload o1p o1n {cload}

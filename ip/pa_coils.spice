@@ -126,6 +126,20 @@ KS12 LS1 LS2 -0.0075
 * centre-tap feed line
 .param feed_l=0.5n feed_r=0.15
 
+* Centre-tap trap
+* The drains' second harmonic is in phase at both ends of a primary, so it flows through both halves into
+* the centre tap, where the carrier is at rest. Each centre tap has 7.3 pF of MIM to vss and takes VDD
+* through a 0.5 nH feed line (TopMetal2, 50 um wide and 700 um long, 0.15 ohm). Above the feed's own
+* resonance near 2.6 GHz the pair looks like 5.2 pF, which with the half-primary and the drain strap makes a
+* series resonance at 4.9 GHz, so each drain sees a short at the second harmonic. With the centre taps tied
+* straight to VDD the half-primaries resonated with the tuning MIM near 5.4 GHz, and into 150 ohm the drains
+* peaked at 6.2 V with 1.3 V of second harmonic. The carrier's odd mode does not reach the centre taps.
+.subckt pa_centre_tap ct vdd vss
+XCCT ct vss cap_cmim w=70u l=70u
+LFEED ct feed {feed_l}
+RFEED feed vdd {feed_r}
+.ends pa_centre_tap
+
 * Output network: the combiner with the primaries' tuning capacitors and centre-tap traps
 * Each drain has 4.1 pF of MIM to vss, which with the core's own 1.74 pF (differential) tunes its primary
 * to a real load at 2.45 GHz. They sit drain to ground rather than across the primary because the
@@ -135,25 +149,10 @@ KS12 LS1 LS2 -0.0075
 XPSCT p1p p1n p2p p2n p3p p3n p4p p4n ct1 ct2 ct3 ct4 rfout vss pa_psct
 
 * centre-tap traps
-* The drains' second harmonic is in phase at both ends of a primary, so it flows through both halves into
-* the centre tap, where the carrier is at rest. Each centre tap has 7.3 pF of MIM to vss and takes VDD
-* through a 0.5 nH feed line (TopMetal2, 50 um wide and 700 um long, 0.15 ohm). Above the feed's own
-* resonance near 2.6 GHz the pair looks like 5.2 pF, which with the half-primary and the drain strap makes a
-* series resonance at 4.9 GHz, so each drain sees a short at the second harmonic. With the centre taps tied
-* straight to VDD the half-primaries resonated with the tuning MIM near 5.4 GHz, and into 150 ohm the drains
-* peaked at 6.2 V with 1.3 V of second harmonic. The carrier's odd mode does not reach the centre taps.
-XCCT1 ct1 vss cap_cmim w=70u l=70u
-XCCT2 ct2 vss cap_cmim w=70u l=70u
-XCCT3 ct3 vss cap_cmim w=70u l=70u
-XCCT4 ct4 vss cap_cmim w=70u l=70u
-LFEED1 ct1 feed1 {feed_l}
-RFEED1 feed1 vdd {feed_r}
-LFEED2 ct2 feed2 {feed_l}
-RFEED2 feed2 vdd {feed_r}
-LFEED3 ct3 feed3 {feed_l}
-RFEED3 feed3 vdd {feed_r}
-LFEED4 ct4 feed4 {feed_l}
-RFEED4 feed4 vdd {feed_r}
+XCT1 ct1 vdd vss pa_centre_tap
+XCT2 ct2 vdd vss pa_centre_tap
+XCT3 ct3 vdd vss pa_centre_tap
+XCT4 ct4 vdd vss pa_centre_tap
 
 * tuning capacitors
 XC1p p1p vss cap_cmim w=52u l=52u
