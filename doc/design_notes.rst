@@ -454,10 +454,72 @@ point of 24.33 dBm and 25.4% PAE. The cascode figures are for 150 ohm.
 A cascode gate that follows the drain costs gain in both stages. With 12 pF the core's own stage lost 1.1 dB
 and the driver's stage 1.5 dB, so the cores' gates also load the interstage differently. None of the three
 holds the specification's 24 dBm at ss_hot, and each changes the drawn core or the output network, so none
-is committed. The VSWR rows that fail stand in ``signoff/pending``. The power figures and the second fix's
+was committed. The power figures and the second fix's
 stress figures come from ``signoff sim`` on copies of the tree, with the drawn core's merged extraction
 edited to match its edited schematic. The first and third fixes' stress figures come from the bench's own
 150 ohm deck, edited and run by ngspice.
+
+The second harmonic at the centre taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cause turned out to be the drains' second harmonic, not the cascode's gate. The second harmonic is in
+phase at both ends of a primary, so it flows through both halves into the centre tap, and neither the load
+nor the differential tuning sees it. With the centre taps tied straight to VDD, each half-primary (0.215 nH
+for this in-phase current) resonated with the 4.1 pF tuning MIM near 5.4 GHz, so at 4.9 GHz each drain saw
+about 40 ohm of inductive reactance behind its 0.11 nH strap. Into 150 ohm the drain of core 1 then carried
+1.27 V of second harmonic in phase with the carrier's peak.
+
+Each centre tap now has 7.3 pF of MIM to VSS and takes VDD through a 0.5 nH feed line of 0.15 ohm
+(subcircuit pa_centre_tap). Above the feed's own resonance near 2.6 GHz the pair acts as 5.2 pF, which with
+the half-primary and the strap is a series resonance at 4.9 GHz, so each drain sees a short there. Into
+150 ohm the drain's second harmonic falls to 0.11 V and its peak from 6.19 to 3.94 V. The carrier never
+reaches the centre taps, so the small-signal gain, ripple and mu do not move, and the 1 dB point at ss_hot
+rises from 24.33 to 25.14 dBm (PAE 25.4 to 29.2%). The terminations tried, on the bench's own 150 ohm deck at
+ff_cold run by ngspice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Termination
+     - Drain second harmonic
+     - Core cascode Vds
+   * - None (as before)
+     - 1.27 V
+     - 4.71 V
+   * - Series trap at each primary end, 0.417 nH and 2 pF with the strap, tuning MIM cut to 1.44 pF
+     - 0.23 V
+     - 3.08 V, with the third and fourth harmonics grown to 0.43 and 0.32 V
+   * - Half of the tuning MIM to a common node per primary, with 0.16, 0.22 or 0.28 nH from it to VSS
+     - 0.88, 0.41, 0.56 V
+     - 3.58, 3.12, 3.23 V, since so small a coil gives too narrow a short
+   * - Centre tap, 5.73 pF with a 2 nH feed
+     - 0.04 V
+     - 2.72 V
+   * - Centre tap, 6.25 pF with a 1 nH, 0.3 ohm feed
+     - 0.04 V
+     - 2.53 V, but the output into 150 ohm fell 0.56 dB from the feed's DC drop
+   * - The same with 15 ohm across the feed
+     - 0.26 V
+     - 2.86 V
+   * - Centre tap, 7.3 pF with a 0.5 nH feed (chosen)
+     - 0.11 V
+     - 2.67 V
+   * - Centre tap, 8.7 pF with a 0.3 nH feed
+     - 0.15 V
+     - 2.71 V
+
+Two side effects are worth knowing. The in-phase kick of bench oddmode rings longer at tt (0.396 against
+0.193 ten cycles on); 27 ohm across each feed brings it to 0.325 but lifts the cascode at 150 ohm to 2.82 V,
+so the feed stays undamped, and ff_cold (0.429) is still the worst corner. Into 150 ohm the output's third
+harmonic rose from 1.96 to 3.35 V against 11.9 V at the carrier. The driver's cascode is now the device
+with the least margin on the circle (2.84 V at 30 + j40 ohm).
+
+The model's core block at first kept its drains' even mode on an uncoupled feed coil with no trap, so it
+missed the new short, and the model's 1 dB point fell to 0.446 dB below the chain's at ss_hot. Its feed
+halves are now coupled to give the primary's even-mode inductance, with pa_centre_tap at their centre, and
+the difference is -0.149 dB at ss_hot and -0.083 dB at tt. These figures come from ``signoff sim`` of
+benches stress_vswr, stress, power, sparam, oddmode, system and model at fde087b and 6ca7cb1, with the
+drawn core's merged extraction and the other blocks as schematics.
 
 Time of CI
 ----------
