@@ -521,6 +521,58 @@ the difference is -0.149 dB at ss_hot and -0.083 dB at tt. These figures come fr
 benches stress_vswr, stress, power, sparam, oddmode, system and model at fde087b and 6ca7cb1, with the
 drawn core's merged extraction and the other blocks as schematics.
 
+The band at the crossings
+------------------------
+
+At ss transistors with bcs passives (85 C, 1.71 V) the least in-band gain fell to 17.17 dB with 1.88 dB of
+ripple, and ripple reached 1.21 dB at ff_hot_low and 1.27 dB at ff_cold_wcs (``make crossings``). The gate
+tanks' MIM shares and the driver's narrow tank (1.35 pF of MIM with 400 ohm across the drains) moved 10%
+with the passives while the transistors' own capacitance did not. The three attempts recorded before the
+specification stood were retried with design changes, each judged by a fixed-code AC run over the four
+corners and five crossings and then by bench power at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Small signal
+     - Power at ss_hot
+   * - A. Driver doubled (700 input and 800 cascode fingers a side), a matched balun (1.09 and 0.53 nH,
+       no MIM across the driver's gates) and gate tanks tuned by the gates alone (2.49 nH primaries, no
+       MIM across the cores' gates, 250 ohm across the driver's drains)
+     - band met, least gain 22.37 dB, ripple 0.72 dB, input match -14.7 dB at tt
+     - 19.05 dBm. The core gates' tanks detune with drive and take the driver's load with them, so the
+       driver lost 0.53 dB already at -3 dBm in, and the levels never bracketed the point
+   * - C. As A, with the 1.5 pF across each core's gates kept, 2.3 nH primaries and 97 ohm across the
+       driver's drains
+     - band met, least gain 20.38 dB, ripple 0.75 dB, input match -13.0 dB at tt
+     - 23.26 dBm and 21.4% PAE. The lower-Q driver tank needs 22% more driver current for each volt at
+       the cores' gates, and the driver lost 0.64 dB at 3 dBm in
+   * - Chosen. The driver doubled, the driver's tank staggered below the band (0.94 pF with about 100 ohm
+       across its drains, 2.15 nH primaries) and the balun's secondary above it (0.85 and 0.38 nH, no MIM
+       across the driver's gates), so that their slopes cancel
+     - least gain at least 19.08 dB (ss_hot_bcs) and ripple at most 0.76 dB (ff_cold_wcs) at every corner
+       and crossing, mu at least 1.034
+     - 24.43 dBm and 24.7% PAE before the centre-tap traps of the note above
+
+The chosen tuning costs the input match. The worst in-band return loss at tt is 4.8 dB, against 12.4 dB
+before, and 3.8 dB at ss_hot_bcs. We searched the balun and interstage with a linear model of the chain built
+from each corner's extracted driver and core admittances (within 0.1 dB of ngspice), with the driver's
+current for each volt at the cores' gates held to the chosen design's. No point gave a return loss of
+12.4 dB at tt with ripple under about 1.1 dB: at this driver size the match, the ripple and the driver's
+current conflict. A gate-tank capacitor that follows the transistors rather than the passives (a MOS
+capacitor) or a larger driver within the supply current's budget are the ways out that remain. The gain
+rows count the mismatch, since they use the available input power. The doubled driver draws about 35 mA
+more, for 288 mA of quiescent supply current at tt.
+
+The planted interstage coupling fault no longer drops the least gain below 18 dB at ff_cold (21.07 dB at a
+fixed code), though its ripple fails at every corner checked (1.65 to 1.91 dB), so the fault's description
+now names ss_hot. The 1 dB input spans 2.57 dBm (ff_cold) to 5.61 dBm (ss_hot), so the power bench's first
+large levels move from 3, 5 and 7 dBm to 2, 4 and 6, which bracket the point in one run at every corner
+(tt_hot, at 6.01 dBm, needs a second). The figures come from ``signoff sim`` of benches sparam, power and
+system at the corners and of ``benches/crossings.toml`` at the crossings, at 09e6f28, with the drawn core's
+merged extraction and the other blocks as schematics.
+
 Time of CI
 ----------
 
