@@ -77,7 +77,7 @@ Electrical characteristics
 
 The power, S-parameter and model benches search at 27 C on their corner's process and supply first, as the
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
-its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
+its own corner. Power figures come from a stepped drive of four levels (-20, 2, 4 and 6 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
 084e654, on the chain with the drawn core extracted, except where the bench column says otherwise.
 

@@ -137,7 +137,7 @@ that now covers it. A case whose covering part is not built yet says so, and sta
    * - 16
      - Fixed drive levels put a 26 dBm 1 dB point above the top level at 20 dB of gain.
      - moderate
-     - The levels start at 3, 5 and 7 dBm, which bracket the 1 dB point at every corner, and move one
+     - The levels start at 2, 4 and 6 dBm, which bracket the 1 dB point at every corner, and move one
        2 dB step at a time, at most three times, if they do not. The model bench uses the same levels.
      - Benches ``power`` (``level_runs``) and ``model``; ``tests/test_power.tcl``.
    * - 17
@@ -250,6 +250,10 @@ kind. Parts not built yet are named as the part that will cover the case.
        the model bench at ss_cold had not finished within their 20-minute time-outs. At that speed on 2
        cores the suite would take about three hours, against CI's limit of 120 minutes.
      - serious
-     - The suite's CPU is cut by measured accuracy, and every command bench's time-out holds at least three
-       times its run on the slower machine.
-     - CI's wall time and each bench's CPU time in the README.
+     - The RF decks' steps, the model's block runs and the odd-mode kicks are cut by measured accuracy, and
+       every command bench's time-out holds at least three times its run on the slower machine. The suite
+       still takes about twice the 60 CPU-minutes that a 2-core machine of that speed needs, because half
+       of it is trim searches whose codes move with any looser tolerance, so the cost stands unmet in
+       ``signoff/pending`` (row ci_cost).
+     - CI's wall time and each bench's CPU time in the README; the note on the trim decisions at the
+       comparator's threshold in the design notes.
