@@ -130,13 +130,12 @@ proc deck::code_bits {code} {
 
 # Stepped-drive run of the whole chain at a trim code, for the power and model benches, which source
 # meas/power.tcl. The first guess of the three large levels, 2 dB apart, brackets the 1 dB point at every
-# corner in one run: with the doubled driver it lies between 2.57 dBm in (ff_cold) and 5.61 dBm in (ss_hot).
-# The crossing tt_hot puts it at 6.01 dBm and takes one more run. When it
+# corner in one run: the last whole run put it between 3.1 dBm in (ss_cold) and 6.0 dBm in (ss_hot). When it
 # falls outside, the levels move one step per run, at most three more times, so they reach 6 dB either way,
 # and a move that undoes the one before ends the search. Returns the input powers, {pin pout current} per
 # level, the last run's printed figures and the number of runs.
 set deck::small_signal -20
-set deck::first_large {2 4 6}
+set deck::first_large {3 5 7}
 set deck::reruns 3
 
 proc deck::power_levels {code frequency} {

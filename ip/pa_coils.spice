@@ -181,12 +181,11 @@ XRH23n p2n p3n vss rppd w=4u l=2.82u
 * core pitch apart, over three coil diameters, so their mutual coupling (below 0.005) is left out.
 * The secondary tunes the drawn core's gates together with 1.5 pF of MIM across them. The gates'
 * capacitance grows with drive, and a tank tuned by the gates alone detuned and took the driver's load
-* with it, so the driver compressed first. The 2.15 nH primaries step the gate voltage down, so the driver
-* sees a higher load for the same current swing. 0.94 pF across the driver's drains tunes the primaries
-* a little below the band, and about 100 ohm across them lowers the tank's Q so that the MIM's 10% at the
-* crossed corners moves the band little. The balun's secondary sits a little above the band, so the two
-* slopes cancel in the band.
-.param ist_lp=2.15n ist_ls=0.45n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
+* with it, so the driver compressed first. The 2 nH primaries step the gate voltage down, so the driver
+* sees a higher load and gains about 2 dB for the same current swing. 1.35 pF across the driver's drains
+* tunes the primaries, and 400 ohm across them lowers the tank's Q, which else spans too narrow a band
+* for the MIM's 10% at the ss and ff corners.
+.param ist_lp=2.0n ist_ls=0.45n ist_q=10 ist_k=0.8 ist_khalf=0.3 ist_f=2.45g
 .param ist_lph={ist_lp / (2 * (1 + ist_khalf))}
 .param ist_lsh={ist_ls / (2 * (1 + ist_khalf))}
 .param ist_rph={3.14159265 * ist_f * ist_lp / ist_q}
@@ -216,18 +215,18 @@ XT1 dp dn vdd g1p g1n vg1 vss pa_stage_transformer
 XT2 dp dn vdd g2p g2n vg2 vss pa_stage_transformer
 XT3 dp dn vdd g3p g3n vg3 vss pa_stage_transformer
 XT4 dp dn vdd g4p g4n vg4 vss pa_stage_transformer
-XCD dp dn cap_cmim w=25u l=25u
-XRDD dp dn vss rppd w=4u l=1.32u
+XCD dp dn cap_cmim w=30u l=30u
+XRDD dp dn vss rppd w=4u l=5.9u
 .ends pa_interstage
 
 * Input balun
 * A single-ended primary from rfin to vss and a centre-tapped secondary to the driver's gates, whose centre
-* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The secondary is tuned by the
-* driver's gates alone, with no MIM across them, so the passives' corner cannot pull it against the
-* transistors. The driver is wide enough that its gates swing little at the chain's 1 dB point, which
-* keeps the detuning with drive small. The primary is tuned by 1.26 pF of MIM. The match is traded for
-* the stagger of the two tanks, so S11 lies between -4.8 and -6.3 dB in the band at typical.
-.param bal_lp=0.85n bal_ls=0.38n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
+* tap takes the driver bias vbd. Stacked one-turn coils with k = 0.8. The driver's gate capacitance nearly
+* doubles as a gate swings from 0.5 to 1.0 V, which detuned a tank tuned by the gates alone and compressed
+* the input by 1.1 dB at 4 dBm. 1.94 pF of MIM across the gates holds about half of the tank's capacitance,
+* so the tank stays tuned with drive. The primary is tuned by 2.6 pF of MIM to a match near -18 dB at
+* 2.45 GHz.
+.param bal_lp=0.58n bal_ls=0.565n bal_q=10 bal_k=0.8 bal_khalf=0.3 bal_f=2.45g
 .param bal_lsh={bal_ls / (2 * (1 + bal_khalf))}
 .param bal_rp={2 * 3.14159265 * bal_f * bal_lp / bal_q}
 .param bal_rsh={3.14159265 * bal_f * bal_ls / bal_q}
@@ -243,5 +242,6 @@ RSb nsb inn {bal_rsh}
 KS LSa LSb {bal_khalf}
 KPSa LP LSa {bal_khs}
 KPSb LP LSb {bal_khs}
-XCP rfin vss cap_cmim w=29u l=29u
+XCP rfin vss cap_cmim w=40.8u l=40.8u
+XCG inp inn cap_cmim w=36u l=36u
 .ends pa_balun
