@@ -13,7 +13,7 @@ set crossings {
     tt_hot      {--corner tt --at temp=85}
     tt_cold     {--corner tt --at temp=-40}
 }
-set benches {trim startup sparam system oddmode}
+set benches {trim startup sparam system oddmode power}
 if {[llength $argv] > 1} { set benches [lrange $argv 1 end] }
 
 cd $project

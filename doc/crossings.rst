@@ -78,6 +78,9 @@ The benches are:
    * - Small-signal chain
      - sparam
      - gain, gain_ripple, stability
+   * - Large-signal chain
+     - power
+     - p1db, pae_p1db
    * - Whole circuit with its logic
      - system
      - function, idd_quiescent
@@ -205,7 +208,12 @@ transistors or the supply against the temperature. Each gate tank holds a MIM sh
 with drive, and the driver's tank is narrow, so the 10% that the MIM moves with the passives moves the
 response by 2 to 3% while the transistors' own capacitance does not follow. At ss_hot_bcs slow hot
 transistors, which give the least gain, meet fast passives that tune the tanks high, and the least in-band
-gain falls to 17.17 dB. These three are listed in ``signoff/pending``.
+gain falls to 17.17 dB. These three are listed in ``signoff/pending``. The small-signal figures did not
+move when the combiner's centre taps gained their second-harmonic traps (bench sparam at ss_hot and
+ff_cold agree to 0.003 dB). A retune that held every crossing (least gain 19.08 dB, ripple at most
+0.76 dB, and a 1 dB point of at least 25.34 dBm at each crossing, revision 28c4e6e) cost the input match
+and the model's agreement at ff_cold, so it was taken back; the design notes record it with the other two
+attempts. The power bench joined the crossings after these runs, so the table has no power row yet.
 
 Every odd and common mode decays at every crossing. The odd-mode figures in the table were read with gear
 at 5 ps, which damped the rings. With trapezoidal integration at 4 ps (91bf125, ``signoff sim`` of bench

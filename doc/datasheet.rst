@@ -72,12 +72,53 @@ The specification's corners are typical (tt, 1.8 V, 27 C), slow and hot (ss_hot,
 cold (ss_cold, 1.71 V, -40 C) and fast and cold (ff_cold, 1.89 V, -40 C), with the passives' typical values.
 The crossings of slow or fast transistors with the opposite passives are in ``doc/crossings.rst``.
 
+Absolute maximum ratings
+========================
+
+The kit's model card for sg13_hv_nmos gives 3.0 V for VDS_MAX, VGS_MAX and VGD_MAX, and the stress benches
+bind every RF device to them. They drive RFIN at 10 dBm available from 50 ohm, 4 to 7 dB past every corner's
+1 dB input, and take each device group's largest terminal voltage over 20 cycles after 15 to settle. At
+ff_cold the same drive runs into four loads on the VSWR 3:1 circle. The figures are from ``signoff sim`` of
+benches stress and stress_vswr at fde087b, whose circuit is that of the last whole run.
+
+================ ======== ======= ======= ======= ======= ========= ========
+Device group     Voltage  tt      ss_hot  ss_cold ff_cold VSWR 3:1  Rating
+================ ======== ======= ======= ======= ======= ========= ========
+Driver input     Vds      1.26    1.07    1.09    1.50    1.54      3.0
+Driver input     Vgs      1.46    1.52    1.57    1.37    1.39      3.0
+Driver input     Vgd      1.20    1.26    1.38    1.14    1.18      3.0
+Driver cascode   Vds      2.51    2.27    2.68    2.78    2.84      3.0
+Driver cascode   Vgs      1.44    1.40    1.46    1.50    1.51      3.0
+Driver cascode   Vgd      1.78    1.47    1.87    2.14    2.19      3.0
+Core input       Vds      1.16    0.99    1.03    1.33    1.34      3.0
+Core input       Vgs      1.50    1.51    1.63    1.46    1.53      3.0
+Core input       Vgd      1.28    1.22    1.48    1.43    1.52      3.0
+Core cascode     Vds      2.13    1.94    2.16    2.30    2.65      3.0
+Core cascode     Vgs      1.59    1.44    1.56    1.70    1.83      3.0
+Core cascode     Vgd      1.54    1.30    1.50    1.79    2.15      3.0
+Driver cascode   Vdb      3.44    3.08    3.48    3.84    3.89      printed
+Core cascode     Vdb      3.24    2.89    3.14    3.57    3.94      printed
+================ ======== ======= ======= ======= ======= ========= ========
+
+All voltages are in volts. The VSWR column is the worst of the four loads (16.7 ohm, 150 ohm and 30 +/- j40
+ohm): 150 ohm for the core cascode and 30 + j40 ohm for the driver's, whose 2.84 V is the least margin of
+any device (0.16 V). No spectral line other than the harmonics comes within 42.2 dB of the carrier under any
+load (at most -40 dBc required). Each primary's centre tap has a second-harmonic trap (7.3 pF of MIM behind
+a 0.5 nH feed line), which keeps the drains' second harmonic small, so a 3:1 mismatch at 10 dBm of drive
+leaves the core cascode 0.35 V inside its rating.
+
+The same card gives VDB_MAX and VSB_MAX of 1.6 V, equal to the thin-oxide card's, and every cascode drain on
+1.8 V exceeds that at rest. No other source for the hv devices' junctions is on this machine, so the
+junction voltages (|Vdb|, |Vsb|, |Vgb|) are printed by the benches and shown above for the drains, but not
+bound. The input devices' junctions stay within 1.6 V, and the largest |Vgb| is 2.45 V against the card's
+VGB_MAX of 3.0 V.
+
 Electrical characteristics
 ==========================
 
 The power, S-parameter and model benches search at 27 C on their corner's process and supply first, as the
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
-its own corner. Power figures come from a stepped drive of four levels (-20, 2, 4 and 6 dBm available at
+its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
 084e654, on the chain with the drawn core extracted, except where the bench column says otherwise.
 

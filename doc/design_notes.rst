@@ -524,54 +524,65 @@ drawn core's merged extraction and the other blocks as schematics.
 The band at the crossings
 ------------------------
 
-At ss transistors with bcs passives (85 C, 1.71 V) the least in-band gain fell to 17.17 dB with 1.88 dB of
-ripple, and ripple reached 1.21 dB at ff_hot_low and 1.27 dB at ff_cold_wcs (``make crossings``). The gate
-tanks' MIM shares and the driver's narrow tank (1.35 pF of MIM with 400 ohm across the drains) moved 10%
-with the passives while the transistors' own capacitance did not. The three attempts recorded before the
+At ss transistors with bcs passives (85 C, 1.71 V) the least in-band gain falls to 17.17 dB with 1.88 dB of
+ripple, and ripple reaches 1.21 dB at ff_hot_low and 1.27 dB at ff_cold_wcs (``make crossings``). The gate
+tanks' MIM shares and the driver's narrow tank (1.35 pF of MIM with 400 ohm across the drains) move 10%
+with the passives while the transistors' own capacitance does not. The three attempts recorded before the
 specification stood were retried with design changes, each judged by a fixed-code AC run over the four
-corners and five crossings and then by bench power at ss_hot.
+corners and five crossings and then by the power and model benches.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Small signal
-     - Power at ss_hot
+     - What it cost
    * - A. Driver doubled (700 input and 800 cascode fingers a side), a matched balun (1.09 and 0.53 nH,
        no MIM across the driver's gates) and gate tanks tuned by the gates alone (2.49 nH primaries, no
        MIM across the cores' gates, 250 ohm across the driver's drains)
-     - band met, least gain 22.37 dB, ripple 0.72 dB, input match -14.7 dB at tt
-     - 19.05 dBm. The core gates' tanks detune with drive and take the driver's load with them, so the
-       driver lost 0.53 dB already at -3 dBm in, and the levels never bracketed the point
-   * - C. As A, with the 1.5 pF across each core's gates kept, 2.3 nH primaries and 97 ohm across the
+     - band met, least gain 22.37 dB, ripple 0.72 dB, input return loss 14.7 dB at tt
+     - 1 dB point 19.05 dBm at ss_hot. The core gates' tanks detune with drive and take the driver's load
+       with them, so the driver lost 0.53 dB already at -3 dBm in
+   * - B. As A, with the 1.5 pF across each core's gates kept, 2.3 nH primaries and 97 ohm across the
        driver's drains
-     - band met, least gain 20.38 dB, ripple 0.75 dB, input match -13.0 dB at tt
-     - 23.26 dBm and 21.4% PAE. The lower-Q driver tank needs 22% more driver current for each volt at
-       the cores' gates, and the driver lost 0.64 dB at 3 dBm in
-   * - Chosen. The driver doubled, the driver's tank staggered below the band (0.94 pF with about 100 ohm
-       across its drains, 2.15 nH primaries) and the balun's secondary above it (0.85 and 0.38 nH, no MIM
-       across the driver's gates), so that their slopes cancel
-     - least gain at least 19.08 dB (ss_hot_bcs) and ripple at most 0.76 dB (ff_cold_wcs) at every corner
-       and crossing, mu at least 1.034
-     - 24.43 dBm and 24.7% PAE before the centre-tap traps of the note above
+     - band met, least gain 20.38 dB, ripple 0.75 dB, return loss 13.0 dB at tt
+     - 1 dB point 23.26 dBm and 21.4% PAE at ss_hot. The lower-Q driver tank needs 22% more driver current
+       for each volt at the cores' gates, and the driver lost 0.64 dB at 3 dBm in
+   * - C. The driver doubled, its tank staggered below the band (0.94 pF with about 100 ohm across its
+       drains, 2.15 nH primaries) and the balun's secondary above it (0.85 and 0.38 nH, no MIM across the
+       driver's gates), so that their slopes cancel
+     - every corner and crossing met: least gain 19.08 dB (ss_hot_bcs), ripple at most 0.76 dB
+       (ff_cold_wcs), mu at least 1.034
+     - return loss 4.8 dB at tt (12.4 dB before), and the model's 1 dB point 0.617 dB above the chain's at
+       ff_cold, against the specification's 0.5 dB
 
-The chosen tuning costs the input match. The worst in-band return loss at tt is 4.8 dB, against 12.4 dB
-before, and 3.8 dB at ss_hot_bcs. We searched the balun and interstage with a linear model of the chain built
-from each corner's extracted driver and core admittances (within 0.1 dB of ngspice), with the driver's
-current for each volt at the cores' gates held to the chosen design's. No point gave a return loss of
-12.4 dB at tt with ripple under about 1.1 dB: at this driver size the match, the ripple and the driver's
-current conflict. A gate-tank capacitor that follows the transistors rather than the passives (a MOS
-capacitor) or a larger driver within the supply current's budget are the ways out that remain. The gain
-rows count the mismatch, since they use the available input power. The doubled driver draws about 35 mA
-more, for 288 mA of quiescent supply current at tt.
+Attempt C held every crossing with the 1 dB point at 25.34 dBm or more there (with the centre-tap traps of
+the note above), 288 mA of quiescent supply current at tt, and every stress bound, and was merged for a
+whole run. That run found the model's agreement broken: the stronger driver and the lower source resistance
+behind each core's interstage (17.6 against 9.4 ohm at tt) give the core block a compression curve that the
+model's plain Rapp stage fits only to 0.19 to 0.35 dB rms, against 0.02 to 0.09 before, and the model's
+1 dB point lands 0.30, 0.15, 0.35 and 0.62 dB above the chain's at tt, ss_hot, ss_cold and ff_cold. Block
+levels packed nearer the 1 dB point (driver block from -2 to 8 dBm in place of 0 to 10) left ff_cold at
+0.53 dB. The core stage of the model needs an expansion term like the driver's before this tuning can
+stand, so attempt C was taken back and the three crossings stay in ``signoff/pending``, at the figures
+above. Its input match is the other open point: a linear model of the chain built from each corner's
+extracted driver and core admittances (within 0.1 dB of ngspice) found no balun and interstage that gave
+12.4 dB of return loss at tt with ripple under about 1.1 dB at this driver size. A gate-tank capacitor that
+follows the transistors rather than the passives (a MOS capacitor) is the lever left.
 
-The planted interstage coupling fault no longer drops the least gain below 18 dB at ff_cold (21.07 dB at a
-fixed code), though its ripple fails at every corner checked (1.65 to 1.91 dB), so the fault's description
-now names ss_hot. The 1 dB input spans 2.57 dBm (ff_cold) to 5.61 dBm (ss_hot), so the power bench's first
-large levels move from 3, 5 and 7 dBm to 2, 4 and 6, which bracket the point in one run at every corner
-(tt_hot, at 6.01 dBm, needs a second). The figures come from ``signoff sim`` of benches sparam, power and
-system at the corners and of ``benches/crossings.toml`` at the crossings, at 09e6f28, with the drawn core's
-merged extraction and the other blocks as schematics.
+The figures come from ``signoff sim`` of benches sparam, power and system at the corners and of
+``benches/crossings.toml`` at the crossings (attempt C at 09e6f28 and, with the traps, 28c4e6e), and from
+the whole run of 28c4e6e for the model bench, with the drawn core's merged extraction and the other blocks
+as schematics.
+
+The core current probe
+----------------------
+
+The trim and power benches read the summed core current from the drops across the primaries' loss
+resistors, taken from VDD. Once the centre taps sat behind their feed lines, the probe also counted the
+feed's 7.5 mV drop in every core and read the trimmed current 28% high (256 mA against 200) while the
+search and the circuit were unchanged. It now reads each half from its own centre tap, and the trimmed
+current at tt is -0.02% from its target again (``signoff sim`` of bench trim at tt).
 
 Time of CI
 ----------

@@ -137,7 +137,7 @@ that now covers it. A case whose covering part is not built yet says so, and sta
    * - 16
      - Fixed drive levels put a 26 dBm 1 dB point above the top level at 20 dB of gain.
      - moderate
-     - The levels start at 2, 4 and 6 dBm, which bracket the 1 dB point at every corner, and move one
+     - The levels start at 3, 5 and 7 dBm, which bracket the 1 dB point at every corner, and move one
        2 dB step at a time, at most three times, if they do not. The model bench uses the same levels.
      - Benches ``power`` (``level_runs``) and ``model``; ``tests/test_power.tcl``.
    * - 17

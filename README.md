@@ -24,7 +24,7 @@ The bias reference is temperature compensated, so the code found at 27 C holds f
 | Bias reference, driver DAC, level shifters | ip/pa_bias.spice |
 | Replica of one core | ip/pa_replica.spice |
 | Comparator | ip/pa_comparator.spice |
-| Balun, interstage, PSCT | ip/pa_coils.spice |
+| Balun, interstage, PSCT with its centre-tap traps | ip/pa_coils.spice |
 | Analog top level | ip/pa_top.spice |
 | SAR trim controller with the result hold and serial readout | rtl/pa_trim.sv |
 | Drawn core, Magic script | layout/pa_core.tcl |
@@ -109,7 +109,14 @@ it, since no row uses it, and the model bench makes the same analysis at every c
 The crossings of the specification's ranges (`make crossings`, `doc/crossings.rst`) hold every trim,
 start-up and odd-mode row, but the small-signal chain misses its band where the passives cross the
 transistors: 17.17 dB of least gain and 1.88 dB of ripple at ss transistors with bcs passives, and 1.21
-and 1.27 dB of ripple at two other crossings. They are listed in `signoff/pending`.
+and 1.27 dB of ripple at two other crossings. They are listed in `signoff/pending`. A retune with a driver
+twice as wide held every crossing but cost the input match and the model's agreement at ff_cold, so it
+was taken back (`doc/design_notes.rst`, the band at the crossings).
+
+Every RF device stays inside the kit's 3.0 V for Vds, Vgs and Vgd at 10 dBm of drive at every corner, and
+at ff_cold on the VSWR 3:1 circle (benches stress and stress_vswr). A second-harmonic trap at each
+primary's centre tap holds the core cascodes there: into 150 ohm they see 2.65 V, where they saw 4.71 V
+before. The datasheet's absolute maximum ratings give every figure.
 
 `doc/datasheet.rst` is the datasheet for the SoC team and the test floor: pins, operating conditions,
 characteristics at each corner, the power-up order and the production test.
