@@ -8,7 +8,7 @@ interstage transformer, and a parallel-series combining transformer (PSCT) sums 
 cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
 SoC builds into its own logic, and the code found is kept in the SoC's fuses.
 
-Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 084e654, with the drawn
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 95142c2, with the drawn
 core's merged extraction in all four core positions and the driver, bias, replica and comparator as
 schematics. The coils are the lumped coupled-inductor model of the
 PSCT and the other transformers, not an EM simulation.
@@ -120,15 +120,15 @@ The power, S-parameter and model benches search at 27 C on their corner's proces
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
 its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
-084e654, on the chain with the drawn core extracted, except where the bench column says otherwise.
+95142c2, on the chain with the drawn core extracted, except where the bench column says otherwise.
 
 ============================================== ========== ======== ======== ======== ======== ===============
 Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
 ============================================== ========== ======== ======== ======== ======== ===============
-Output power at 1 dB compression (dBm)         power      26.48    24.33    26.08    27.40    at least 24
-PAE at that point (%)                          power      31.4     25.4     32.5     33.4     at least 20
-Supply current at that point (mA)              power      779      615      726      867
-Gain at 2.45 GHz, -20 dBm in (dB)              power      22.05    19.47    23.92    24.78
+Output power at 1 dB compression (dBm)         power      26.69    25.14    26.52    27.03    at least 24
+PAE at that point (%)                          power      33.2     29.2     35.5     32.9     at least 20
+Supply current at that point (mA)              power      774      644      735      808
+Gain at 2.45 GHz, -20 dBm in (dB)              power      22.06    19.49    23.95    24.79
 Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.51    19.13    23.53    24.21    at least 18
 Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.56     0.36     0.61     0.59     at most 1
 Least stability factor mu, 1 to 7.5 GHz        sparam     1.036    1.047    1.045    1.026    above 1
@@ -138,15 +138,15 @@ Trim code found at 27 C                        power      79       119      119 
 Trim code found at the corner                  trim       79       115      115      38
 Codes left to the nearer end                   trim       79       115      115      38       at least 1
 Core current before the search (%)             trim       -0.49    -15.88   -15.77   +24.78   printed
-Core current after the search (%)              trim       -0.00    -0.03    +0.21    +0.38    within 5
-Core current with the 27 C code (%)            power      +0.01    +1.74    +1.96    +0.99
+Core current after the search (%)              trim       -0.01    -0.03    +0.21    +0.37    within 5
+Core current with the 27 C code (%)            power      +0.00    +1.73    +1.95    +0.99
 Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
-Odd-mode ring left after ten cycles            oddmode    0.205    0.098    0.127    0.434    at most 0.5
-Model's 1 dB point less the transistors' (dB)  model      -0.10    +0.35    +0.17    -0.33    within 0.5
+Odd-mode ring left after ten cycles            oddmode    0.396    0.230    0.441    0.429    at most 0.5
+Model's 1 dB point less the transistors' (dB)  model      -0.08    -0.15    -0.05    +0.16    within 0.5
 ============================================== ========== ======== ======== ======== ======== ===============
 
-The odd-mode figures come from ``signoff sim`` of bench oddmode at 91bf125 (trapezoidal integration at 4 ps),
-because the whole run of 084e654 integrated it with gear at 5 ps, which damped the rings.
+The input match is about 12 dB of return loss or better across the band at tt (worst 12.4 dB, bench
+sparam at tt at b04f4af, whose input side has not changed since).
 
 Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after the search lies between
 -1.12% and +2.81%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
@@ -226,18 +226,18 @@ model bench (``make model-table``). A chip simulation instantiates ``pa_model`` 
 the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
 the signed envelope at RFIN.
 
-Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 084e654:
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 95142c2:
 
 ========== =================== =================== ===========
 Corner     Model (dBm)         Transistors (dBm)   Difference
 ========== =================== =================== ===========
-tt         26.38               26.48               -0.10 dB
-ss_hot     24.68               24.33               +0.35 dB
-ss_cold    26.25               26.08               +0.17 dB
-ff_cold    27.07               27.40               -0.33 dB
+tt         26.60               26.69               -0.08 dB
+ss_hot     24.99               25.14               -0.15 dB
+ss_cold    26.47               26.52               -0.05 dB
+ff_cold    27.19               27.03               +0.16 dB
 ========== =================== =================== ===========
 
-The fits follow the block runs within 0.04 dB rms for the driver and 0.08 dB rms for the core. The
+The fits follow the block runs within 0.05 dB rms for the driver and 0.09 dB rms for the core. The
 remaining difference comes from the four cores, which share the compression unevenly in the chain while
 the model holds four equal ones.
 

@@ -510,9 +510,17 @@ ff_cold run by ngspice:
 
 Two side effects are worth knowing. The in-phase kick of bench oddmode rings longer at tt (0.396 against
 0.193 ten cycles on); 27 ohm across each feed brings it to 0.325 but lifts the cascode at 150 ohm to 2.82 V,
-so the feed stays undamped, and ff_cold (0.429) is still the worst corner. Into 150 ohm the output's third
+so the feed stays undamped. The worst corner is now ss_cold, at 0.441 against the row's 0.5 (whole run of
+95142c2). Into 150 ohm the output's third
 harmonic rose from 1.96 to 3.35 V against 11.9 V at the carrier. The driver's cascode is now the device
 with the least margin on the circle (2.84 V at 30 + j40 ohm).
+
+The whole run of 95142c2 met every row at every corner with the traps in place, but mismatch sample 14 of
+the trim bench at tt stopped with "timestep too small" at 559 ns, during the search's last checks, so rows
+iq_trimmed_mismatch and trim_no_fail_mismatch had no value and stand in ``signoff/pending``. Each trap's
+feed (0.5 nH against 7.3 pF, 0.15 ohm) is an undamped resonance near 2.6 GHz on the cores' supply, which the
+DAC's current steps can ring. The other 19 samples trimmed within 1.61% of the target. A resistor across
+each feed damps it (27 ohm kept the core cascode at 2.82 V on the circle) and is the fix to try first.
 
 The model's core block at first kept its drains' even mode on an uncoupled feed coil with no trap, so it
 missed the new short, and the model's 1 dB point fell to 0.446 dB below the chain's at ss_hot. Its feed

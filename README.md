@@ -43,9 +43,12 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the last whole run, `.ci/run` on a clean clone of revision 084e654 with an empty HOME.
-Both configurations ended SIGNOFF PASS: `signoff/pa.toml` with all 22 rows met and its three planted faults
-caught, and `signoff/pa_core.toml` with the drawn core DRC and LVS clean. Every bench of `signoff/pa.toml`
+All figures come from the last whole run, `.ci/run` on a clean clone of revision 95142c2 with an empty HOME.
+`signoff/pa_core.toml` ended SIGNOFF PASS, with the drawn core DRC and LVS clean. `signoff/pa.toml` ended
+SIGNOFF FAIL: every row was met at every corner and its three planted faults were caught, but mismatch
+sample 14 of the trim bench stopped with "timestep too small" at 559 ns and gave no value for rows
+iq_trimmed_mismatch and trim_no_fail_mismatch. Both rows now stand in `signoff/pending` (design notes, the
+second harmonic at the centre taps); the other 19 samples trimmed within 5%. Every bench of `signoff/pa.toml`
 simulates the drawn core's merged extraction in all four core positions, with the straps, leads and source
 trunks of the drawn core as stated wire estimates in pa_top. The driver, bias, replica and comparator are
 schematics. The benches that need a trimmed die (power, S-parameters and model) search at 27 C on their
@@ -54,29 +57,34 @@ margin is the figure's distance from its limit.
 
 | Row (bench) | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
 |---|---|---|---|---|---|---|
-| Output 1 dB point (power) | 26.48 dBm | 24.33 dBm | 26.08 dBm | 27.40 dBm | at least 24 dBm | 0.33 dB (ss_hot) |
-| PAE at the 1 dB point (power) | 31.4% | 25.4% | 32.5% | 33.4% | at least 20% | 5.4 points (ss_hot) |
-| PAE at typical, stretch (power) | 31.4% | | | | at least 30% | 1.4 points |
+| Output 1 dB point (power) | 26.69 dBm | 25.14 dBm | 26.52 dBm | 27.03 dBm | at least 24 dBm | 1.14 dB (ss_hot) |
+| PAE at the 1 dB point (power) | 33.2% | 29.2% | 35.5% | 32.9% | at least 20% | 9.2 points (ss_hot) |
+| PAE at typical, stretch (power) | 33.2% | | | | at least 30% | 3.2 points |
 | Least gain, 2.4 to 2.48 GHz (sparam) | 21.51 dB | 19.13 dB | 23.53 dB | 24.21 dB | at least 18 dB | 1.13 dB (ss_hot) |
 | Gain ripple (sparam) | 0.56 dB | 0.36 dB | 0.61 dB | 0.59 dB | at most 1 dB | 0.39 dB (ss_cold) |
 | Least mu, 1 to 7.5 GHz (sparam) | 1.036 | 1.047 | 1.045 | 1.026 | above 1 | 0.026 (ff_cold) |
 | Gain at 2.45 GHz after the die's own trim (system) | 22.00 dB | 19.22 dB | 23.67 dB | 24.69 dB | at least 18 dB | 1.22 dB (ss_hot) |
 | Quiescent supply current (system) | 254.5 mA | | | | at most 310 mA at tt | 55.5 mA |
-| Core current after trim (trim) | -0.00% | -0.03% | +0.21% | +0.38% | within 5% | 4.62 points (ff_cold) |
-| Core current after trim, 20 mismatch samples at tt (trim) | -1.12% to +2.81% | | | | within 5% | 2.19 points |
+| Core current after trim (trim) | -0.01% | -0.03% | +0.21% | +0.37% | within 5% | 4.63 points (ff_cold) |
+| Core current after trim, 19 of 20 mismatch samples at tt (trim; sample 14 stopped, see above) | -1.61% to +1.52% | | | | within 5% | 3.39 points |
 | Codes left to either end (trim) | 79 | 115 | 115 | 38 | at least 1 | 37 (ff_cold) |
 | Core current before trim (trim) | -0.49% | -15.88% | -15.77% | +24.78% | printed | |
 | Bias settled after the supply ramp (startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
-| Model's 1 dB point less the transistors' (model) | -0.10 dB | +0.35 dB | +0.17 dB | -0.33 dB | within 0.5 dB | 0.15 dB (ss_hot) |
+| Model's 1 dB point less the transistors' (model) | -0.08 dB | -0.15 dB | -0.05 dB | +0.16 dB | within 0.5 dB | 0.34 dB (ff_cold) |
 | Trim-logic testbench failures, unknown outputs after reset (logic) | 0, 0 | | | | 0, 0 | |
 | Routing and antenna violations of the trim logic (flow) | 0 | | | | 0 | |
 | Worst slack with a 5% derate, slow and fast (flow) | 0.38 ns, 0.13 ns | | | | at least 0 | 0.13 ns (fast, hold) |
-| Ring left ten cycles after a kick (oddmode) | 0.205 | 0.098 | 0.127 | 0.434 | at most 0.5 | 0.066 (ff_cold) |
+| Ring left ten cycles after a kick (oddmode) | 0.396 | 0.230 | 0.441 | 0.429 | at most 0.5 | 0.059 (ss_cold) |
 | Search with IREF open ends with fail (trim_iref_open) | fail | | fail | | fail raised | |
+| Largest Vds, Vgs, Vgd of any RF device, 10 dBm in, 50 ohm (stress) | 2.51 V | 2.27 V | 2.68 V | 2.78 V | at most 3.0 V | 0.22 V (ff_cold, driver cascode) |
+| The same on the VSWR 3:1 circle, worst of four loads (stress_vswr) | | | | 2.84 V | at most 3.0 V | 0.16 V (30 + j40 ohm, driver cascode) |
+| Core cascode Vds on the VSWR 3:1 circle (stress_vswr) | | | | 2.65 V | at most 3.0 V | 0.35 V (150 ohm) |
+| Largest line off the harmonics on the circle (stress_vswr) | | | | -42.2 dBc | at most -40 dBc | 2.2 dB |
 
-The odd-mode row is not from that run. Its deck integrated with gear at 5 ps, which damped the rings and
-read 0.118, 0.059, 0.057 and 0.129. The figures above come from `signoff sim` of bench oddmode at 91bf125,
-trapezoidal at 4 ps (drawn core), which agrees within 0.02 with runs at 1.25 and 2 ps at tt and ff_cold.
+The odd-mode rings rose at tt and ss_cold when the combiner's centre taps gained their second-harmonic
+traps (0.205 and 0.127 before): the kick that drives both drains of a core together now rings against the
+trap's feed line. Damping the feed would bring the ring down but lift the core cascode on the VSWR circle
+(design notes, the second harmonic at the centre taps).
 
 The planted faults are caught by their rows at every corner: one of the interstage's four primary to
 secondary couplings written with its sign reversed drops the least gain to 11.6 to 17.2 dB (row gain), the
@@ -88,16 +96,17 @@ core). The drawn core alone (`signoff/pa_core.toml`, same run) has its own 1 dB 
 ohm of 23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19
 dBm), and its planted layout fault is caught.
 
-The 1 dB point at ss_hot is 0.33 dB over the specification, and 0.17 dB short of the plan's budget of
-24.5 dBm. The power bench now starts from 3, 5 and 7 dBm at every corner, so one run brackets the 1 dB
-point. The run before, from 4, 6 and 8 dBm, put it at 24.46 dBm at ss_hot: the two figures differ by the
-interpolation between levels 2 dB apart. Mu stays just above 1 by construction: the amplifier's reverse gain
+The 1 dB point at ss_hot is 1.14 dB over the specification. It rose from 24.33 dBm when the combiner's
+centre taps gained their second-harmonic traps, which also lifted the PAE there from 25.4 to 29.2%. The
+power bench starts from 3, 5 and 7 dBm at every corner, and one run brackets the 1 dB point (its input lies
+between 3.2 and 6.7 dBm). Mu stays just above 1 by construction: the amplifier's reverse gain
 is near 1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
 The real-number model (`model/pa_model.sv`, parameters per corner in `model/pa_model_params.txt`) is fitted
-at each corner from two block runs on the transistors, and its 1 dB point lies within 0.36 dB of the whole
-chain's. Over the eight-level sweep at tt (`make sweep`, `doc/sweep.csv`) its gain follows the transistors'
-within 0.2 dB and its supply current within 7%.
+at each corner from two block runs on the transistors, and its 1 dB point lies within 0.17 dB of the whole
+chain's. Over the eight-level sweep at tt (`make sweep`, `doc/sweep.csv`, recorded at d92db9d, before the
+combiner's centre-tap traps) its gain follows the transistors' within 0.2 dB and its supply current within 7%.
+`model/pa_model_params.txt` comes from the whole run of 95142c2 (`make model-table`).
 
 ![Sweep at tt](doc/sweep.png)
 
@@ -157,27 +166,32 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
 then both configurations side by side.
 
-`.ci/run` on a clean clone of 084e654 with an empty HOME, on 8 cores with nothing else running, took 19.5
-minutes of wall time and 115 CPU-minutes, within the 30 minutes aimed at. The rows of `signoff/pa.toml`
-took 15.8 minutes and its three faults 2.9 after them, while `signoff/pa_core.toml` ran beside them.
+`.ci/run` on a clean clone of 95142c2 with an empty HOME, on 8 cores with nothing else running, took
+41.7 minutes of wall time and 233 CPU-minutes (user time of the whole run). This machine is slower than the one of earlier runs: the power bench at ss_hot
+took 393 CPU-seconds here against 258 there, and the slowest machine seen took 742 on the chain as it was
+then, so every command bench's time-out holds three times its run here times 2.1. The suite adds up to
+about 220 CPU-minutes here (about 145 at the earlier machine's speed), against the 60 that CI must keep for
+a 2-core machine of the slowest speed, so that target stands unmet in `signoff/pending` (row ci_cost).
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
 command benches print their own CPU seconds; the others are the wall time of the run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 75 s | 63 s | 68 s | 71 s |
-| trim, one of the 20 mismatch samples at tt | 58 to 75 s | | | |
-| trim_iref_open | 64 s | | 62 s | |
-| system | 99 s | 97 s | 106 s | 104 s |
-| power (27 C search, then one four-level run) | 291 s CPU | 258 s CPU | 327 s CPU | 348 s CPU |
-| model (27 C search, two block runs, model, whole chain) | 389 s CPU | 356 s CPU | 437 s CPU | 464 s CPU |
-| sparam (27 C search, then S-parameters) | 74 s CPU | 66 s CPU | 72 s CPU | 76 s CPU |
-| startup | 12 s | 12 s | 13 s | 12 s |
-| oddmode | 124 s | 131 s | 125 s | 124 s |
+| trim | 135 s | 133 s | 154 s | 164 s |
+| trim, one of the 20 mismatch samples at tt | 124 to 169 s | | | |
+| trim_iref_open | 97 s | | 94 s | |
+| system | 248 s | 247 s | 272 s | 272 s |
+| power (27 C search, then one four-level run) | 394 s CPU | 393 s CPU | 408 s CPU | 427 s CPU |
+| model (27 C search, two block runs, model, whole chain) | 536 s CPU | 523 s CPU | 541 s CPU | 567 s CPU |
+| sparam (27 C search, then S-parameters) | 161 s CPU | 148 s CPU | 151 s CPU | 223 s CPU |
+| stress (27 C search, then 10 dBm into 50 ohm) | 255 s CPU | 267 s CPU | 250 s CPU | 264 s CPU |
+| stress_vswr (27 C search, then four loads) | | | | 587 s CPU |
+| startup | 40 s | 33 s | 37 s | 33 s |
+| oddmode | 204 s | 221 s | 223 s | 228 s |
 | logic | under 1 s | | | |
-| flow (synthesis to routing, then two timing sessions) | 114 s | | | |
-| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 174 s in all | | | |
+| flow (synthesis to routing, then two timing sessions) | about 160 s for routing | | | |
+| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 369 s in all | | | |
 
 `make` runs the system deck at tt, which took 173 CPU-seconds on the drawn core (`signoff sim`, user and
 system time), within the 3 CPU-minutes aimed at.
