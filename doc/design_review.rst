@@ -101,7 +101,8 @@ that now covers it. A case whose covering part is not built yet says so, and sta
        would take about 175 CPU-minutes each.
      - serious
      - Sign-off on the project's own extraction: Magic's netlist with the fingers and cells whose every
-       terminal is shared merged into m on the kit's device, keeping all of Magic's capacitance.
+       terminal is shared merged into m on the kit's device, keeping all of Magic's capacitance; edge
+       fingers join their device with its junction areas and perimeters averaged, their totals kept.
      - ``layout/merge.tcl`` with ``tests/test_merge.tcl``; CPU per bench in the README.
    * - 12
      - A capacitance-only extraction shows no strap resistance, source-return inductance or cascode-gate

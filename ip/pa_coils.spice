@@ -134,10 +134,15 @@ KS12 LS1 LS2 -0.0075
 * series resonance at 4.9 GHz, so each drain sees a short at the second harmonic. With the centre taps tied
 * straight to VDD the half-primaries resonated with the tuning MIM near 5.4 GHz, and into 150 ohm the drains
 * peaked at 6.2 V with 1.3 V of second harmonic. The carrier's odd mode does not reach the centre taps.
+* The feed and the trap's capacitor alone make a tank near 2.6 GHz with a Q near 54, which rang on every
+* step of the cores' current: a mismatch sample's trim search stopped with "timestep too small" there. A
+* 27 ohm rppd across the feed (Q near 3.3) damps it; it carries no DC, as the feed's 0.15 ohm shorts it.
 .subckt pa_centre_tap ct vdd vss
 XCCT ct vss cap_cmim w=70u l=70u
 LFEED ct feed {feed_l}
 RFEED feed vdd {feed_r}
+* 20 um wide, 1.8 um long: 27 ohm at tt, wide enough for the second-harmonic current it carries
+XRDAMP ct vdd vss rppd w=20u l=1.8u
 .ends pa_centre_tap
 
 * Output network: the combiner with the primaries' tuning capacitors and centre-tap traps

@@ -1,10 +1,15 @@
-# Merges the extracted MOS fingers whose terminals and parameters are all the same into one
+# Merges the extracted MOS fingers whose terminals, model and size are all the same into one
 # instance with m, which the kit's model passes to its multiplier.
 #
 #   tclsh layout/merge.tcl extracted.spice merged.spice
 #
 # Source and drain are put in name order first (with their junctions), since the devices are
-# symmetric. Nothing else is touched, so every capacitor of the extraction stays.
+# symmetric. The fingers at an array's edge differ from the inner ones only in their junction
+# areas and perimeters (ad, as, pd, ps). They join their group with each of the four as the mean
+# over the group weighted by m, so the group keeps the total area and perimeter drawn, and the
+# junction model, linear in both, keeps its charge and leakage. A finger that gives a junction as
+# zero or not at all (the kit's subcircuit then computes its own) joins only fingers that do the
+# same. Nothing else is touched, so every capacitor of the extraction stays.
 
 proc fail {message} {
     puts stderr "merge: $message"
@@ -46,7 +51,21 @@ proc parse_instance {line} {
     return [list $nets $model $parameters]
 }
 
+# value of a SPICE number with its scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+        fail "garbled number '$text'"
+    }
+    set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {set value [expr {$value * [dict get $scale [string tolower $suffix]]}]}
+    return $value
+}
+
+set junctions {ad as pd ps}
+
 proc merge {lines} {
+    global junctions
     set output {}
     set groups [dict create]
     set order {}
@@ -55,9 +74,14 @@ proc merge {lines} {
         if {[regexp -nocase {^\s*\.subckt} $line]} {set body 1}
         if {$body && [regexp -nocase {^\s*\.ends} $line]} {
             foreach key $order {
-                lassign [dict get $groups $key] name count
-                lassign $key nets model parameters
+                lassign [dict get $groups $key] name count sums
+                lassign $key nets model parameters given
                 set text "$name [join $nets] $model"
+                foreach parameter $junctions {
+                    if {[dict get $given $parameter]} {
+                        append text [format " %s=%.6g" $parameter [expr {[dict get $sums $parameter] / $count}]]
+                    }
+                }
                 dict for {parameter value} $parameters {append text " $parameter=$value"}
                 lappend output "$text m=$count"
             }
@@ -95,13 +119,29 @@ proc merge {lines} {
                 if {$a ne ""} {dict set parameters $other $a}
             }
         }
+        # junctions apart from the key, each summed over the group as m times its value
+        set given [dict create]
+        set sums [dict create]
+        foreach parameter $junctions {
+            set value 0.0
+            if {[dict exists $parameters $parameter]} {
+                set value [spice_number [dict get $parameters $parameter]]
+                if {$value < 0.0} {fail "negative $parameter in: $line"}
+                dict unset parameters $parameter
+            }
+            dict set given $parameter [expr {$value > 0.0}]
+            dict set sums $parameter [expr {$count * $value}]
+        }
         set parameters [lsort -stride 2 -index 0 $parameters]
-        set key [list $nets $model $parameters]
+        set key [list $nets $model $parameters $given]
         if {[dict exists $groups $key]} {
-            lassign [dict get $groups $key] name total
-            dict set groups $key [list $name [expr {$total + $count}]]
+            lassign [dict get $groups $key] name total before
+            foreach parameter $junctions {
+                dict set before $parameter [expr {[dict get $before $parameter] + [dict get $sums $parameter]}]
+            }
+            dict set groups $key [list $name [expr {$total + $count}] $before]
         } else {
-            dict set groups $key [list [lindex $line 0] $count]
+            dict set groups $key [list [lindex $line 0] $count $sums]
             lappend order $key
         }
     }

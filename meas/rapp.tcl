@@ -121,8 +121,10 @@ proc rapp::expanding_error_db {gain expand vexp vsat p points} {
 
 # Fit of the points {x y} with the expanding curve. The gain is the lowest input's ratio, and the expansion,
 # its knee, the saturation amplitude and the smoothness are found by a pattern search in their logarithms
-# from a few starts. An expansion below 1e-6 counts as none. Returns a dict as rapp::fit does, with expand and
-# vexp added.
+# from a few starts. Each expansion and knee starts twice: from the plain Rapp fit's saturation and smoothness,
+# and from the top input's linear output with a smoothness of 1, because a stage that expands by a dB before
+# it compresses gives a plain fit with no knee, from which the search can stall far from the best curve. An
+# expansion below 1e-6 counts as none. Returns a dict as rapp::fit does, with expand and vexp added.
 proc rapp::fit_expanding {points} {
     rapp::check_points $points 3
     set points [lsort -real -index 0 $points]
@@ -135,10 +137,12 @@ proc rapp::fit_expanding {points} {
     set floor [expr {log(1e-6)}]
     set best {}
     set best_error Inf
+    set shapes [list [list [dict get $plain vsat] [dict get $plain p]] [list $top 1.0]]
     foreach expand {0.05 0.3 1.0 3.0} {
         foreach knee {0.3 1.0 3.0} {
-            set q [list [expr {log($expand)}] [expr {log($knee * $top)}] \
-                [expr {log([dict get $plain vsat])}] [expr {log([dict get $plain p])}]]
+          foreach shape $shapes {
+            lassign $shape vsat_start p_start
+            set q [list [expr {log($expand)}] [expr {log($knee * $top)}] [expr {log($vsat_start)}] [expr {log($p_start)}]]
             set error [rapp::expanding_q_error $gain $q $large]
             set step 0.5
             for {set round 0} {$round < 4000 && $step > 1e-5} {incr round} {
@@ -162,6 +166,7 @@ proc rapp::fit_expanding {points} {
                 set best_error $error
                 set best $q
             }
+          }
         }
     }
     lassign $best log_expand log_vexp log_vsat log_p

@@ -81,6 +81,18 @@ test fit-expanding-none {plain Rapp points give next to no expansion and the pla
     expr {[dict get $fit error_db] < 0.01 && [near [dict get $fit vsat] 3.0 0.02]}
 } -result 1
 
+# The driver block at ff_cold (signoff sim of bench model at ff_cold, code 39): its gain rises by 1.1 dB and
+# then falls 0.9 dB below the small-signal gain. From the plain fit's start alone the search stalled at 0.69 dB.
+test fit-expanding-stall {a stage that expands before it compresses is fitted within 0.05 dB} -body {
+    set points {}
+    foreach pin {-20 0 2 4 6 8 10} y {0.070554310522 0.766135346769 0.997766473111 1.272395865 1.56137151162
+        1.81580158188 2.01358180836} {
+        lappend points [list [expr {sqrt(0.1 * pow(10.0, $pin / 10.0))}] $y]
+    }
+    set fit [rapp::fit_expanding $points]
+    list [expr {[dict get $fit error_db] < 0.05}] [expr {[dict get $fit expand] > 0.0}]
+} -result {1 1}
+
 test fit-expanding-garbled {a point that is not a number fails} -body {
     rapp::fit_expanding {{0.001 0.008} {0.5 x} {0.7 2.5} {0.9 2.7}}
 } -returnCodes error -match glob -result {*not numeric*}

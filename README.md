@@ -34,7 +34,8 @@ The bias reference is temperature compensated, so the code found at 27 C holds f
 Every block is transistors of the kit (sg13_hv MOS, rppd and rsil resistors, cap_cmim capacitors). The
 coils are lumped coupled inductors. The core (its 100 input and 100 cascode unit cells, bias and dump
 diodes, DAC and decoupling) is drawn by `layout/pa_core.tcl` from the kit's Magic device generators, and
-its extraction, with identical fingers merged into `m` by `layout/merge.tcl`, stands in all four core
+its extraction, with the fingers of each device merged into `m` by `layout/merge.tcl` (edge fingers with
+their junctions averaged, so each device keeps the total drawn), stands in all four core
 positions in every bench of `signoff/pa.toml`. The driver, bias, replica and comparator are schematics,
 with each RF device written as its drawn fingers. `signoff/pa_core.toml` judges the drawn core alone:
 DRC, LVS and its own 1 dB point.
