@@ -509,9 +509,9 @@ ff_cold run by ngspice:
      - 2.71 V
 
 Two side effects are worth knowing. The in-phase kick of bench oddmode rings longer at tt (0.396 against
-0.193 ten cycles on); 27 ohm across each feed brings it to 0.325 but lifts the cascode at 150 ohm to 2.82 V,
-so the feed stays undamped. The worst corner is now ss_cold, at 0.441 against the row's 0.5 (whole run of
-95142c2). Into 150 ohm the output's third
+0.193 ten cycles on); 27 ohm across each feed brings it to 0.325 but lifts the cascode at 150 ohm to 2.82 V.
+The worst corner became ss_cold, at 0.441 against the row's 0.5 (whole run of 95142c2), with the feed
+undamped. Into 150 ohm the output's third
 harmonic rose from 1.96 to 3.35 V against 11.9 V at the carrier. The driver's cascode is now the device
 with the least margin on the circle (2.84 V at 30 + j40 ohm).
 
@@ -519,8 +519,39 @@ The whole run of 95142c2 met every row at every corner with the traps in place, 
 the trim bench at tt stopped with "timestep too small" at 559 ns, during the search's last checks, so rows
 iq_trimmed_mismatch and trim_no_fail_mismatch had no value and stand in ``signoff/pending``. Each trap's
 feed (0.5 nH against 7.3 pF, 0.15 ohm) is an undamped resonance near 2.6 GHz on the cores' supply, which the
-DAC's current steps can ring. The other 19 samples trimmed within 1.61% of the target. A resistor across
-each feed damps it (27 ohm kept the core cascode at 2.82 V on the circle) and is the fix to try first.
+DAC's current steps can ring. The other 19 samples trimmed within 1.61% of the target.
+
+Each feed now has 27 ohm of rppd across it (a Q near 3.3 at 2.6 GHz). The trim deck of sample 14, run by
+ngspice from that run's own folder, stopped at 559 ns as before without it, and finished with 15 ohm and
+with 27 ohm, both on code 77. With the damping in place (``signoff sim`` at f00247b, drawn core, fingers
+merged as in the note on the cost of CI below, so the samples are new draws), all 20 samples at tt end
+without fail and within -2.61% and +2.47% of the target. The damping costs a little at the second harmonic
+and gives the odd-mode kicks more loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Feed undamped (whole run of 95142c2)
+     - 27 ohm across each feed
+   * - 1 dB point and PAE at ss_hot
+     - 25.140 dBm, 29.2%
+     - 25.025 dBm, 28.72%
+   * - 1 dB point and PAE at tt
+     - 26.685 dBm, 33.2%
+     - 26.638 dBm, 32.92%
+   * - Largest Vds on the VSWR 3:1 circle at ff_cold, core cascode and driver cascode
+     - 2.65 V and 2.839 V
+     - 2.828 V and 2.807 V
+   * - Largest spur on the circle at ff_cold
+     - -42.23 dBc
+     - -42.55 dBc
+   * - Odd-mode decay at ss_cold (the worst corner before)
+     - 0.441
+     - 0.3305
+   * - Gain, ripple and mu at tt
+     - 21.51 dB, 0.56 dB, 1.036
+     - 21.508 dB, 0.559 dB, 1.0357
 
 The model's core block at first kept its drains' even mode on an uncoupled feed coil with no trap, so it
 missed the new short, and the model's 1 dB point fell to 0.446 dB below the chain's at ss_hot. Its feed
@@ -740,3 +771,44 @@ With the 27 C search ending on 40 at ff_cold (the 1e-3 trim deck above) and the 
 model bench's expanding Rapp fit of the driver settled on a wrong minimum (0.70 dB of error, vsat 202 V)
 and the model's 1 dB point fell outside its levels. Either change alone gave a good fit (0.013 and
 0.014 dB). With code 39 the fit is as before, but it sits close to that edge at ff_cold.
+
+It fell over that edge once the centre-tap feeds were damped: the driver block's gate swings moved in
+their fourth digit, and the fit stalled again at 0.69 dB (expansion 0.06 with a knee of 3e-8 V, vsat 201
+V), so the model bench stopped at ff_cold. The driver's gain there rises 1.1 dB before it compresses, and
+the plain Rapp fit, from which every start took its saturation and smoothness, has no knee to start from.
+Each start of the expanding fit now also tries the top input's linear output as saturation with a
+smoothness of 1. The same points then fit within 0.021 dB and model_p1db is -0.177 dB at ff_cold
+(``signoff sim`` of bench model). ``tests/test_rapp.tcl`` holds those seven points at full precision; the
+fit as it was fails that test.
+
+The cost of CI against its 60 CPU-minutes
+-----------------------------------------
+
+CI must keep within 60 CPU-minutes on the machine that measures it, so that a 2-core machine 2.9 times
+slower still ends within its 120 minutes. It does not, and three attempts show why.
+
+1. The RF settings of the note on the cost of verification (trapezoidal steps, shorter block runs and
+   kicks, a looser tolerance for the IREF-open search) took the sum from 120 to 97 CPU-minutes on the
+   machine of that note, with every figure within the accuracy stated there.
+2. Looser tolerances in the trim deck (the note on trim decisions) would take a third off each search,
+   but they move codes, because at several strobes the sense voltage sits within microvolts of the
+   comparator's threshold. Not taken.
+3. Magic draws the edge fingers of each array with larger junctions, so ``layout/merge.tcl`` left each
+   core as 114 MOS instances where it now has 85. Edge fingers now join their device with each
+   junction area and perimeter averaged over the device, which keeps the totals and so the junction's
+   charge. The 27 C search at tt, run by ngspice from the power bench's own folder with both netlists side
+   by side, took 120.3 CPU-seconds against 140.3 (load time 116 against 133 s) and ended on the same code
+   with the same trimmed current to five digits. Every deck gains about as much, since the kit's PSP
+   model is 82% of the CPU time (ngspice's own accounting of that run). ``signoff/pa_core.toml`` still
+   passes DRC, LVS and its row on the merged netlist.
+
+What is left is the trim search itself. A search is a 0.7 us transient of the whole die, and its CPU is
+the PSP model evaluated on about 550 MOS instances (660 before the merge above) at some 18,000 Newton
+iterations. signoff/pa.toml runs 55 of them: 24 in bench trim (four corners and 20 mismatch samples), 4 in
+the replica fault, 2 in trim_iref_open, 4 in bench system, and the 27 C searches of benches power, model,
+sparam and stress at four corners, of stress_vswr once and of the coupling fault at four corners. At about
+100 CPU-seconds each on this machine that is 92 CPU-minutes before any RF run, and the 34 searches that
+the rows of the specification themselves need (trim, its samples and fault, IREF open and system) already
+take 57. A cheaper search needs a circuit change: a comparator with more gain ahead of its latch, so that
+a looser tolerance keeps the codes, or a search that settles each bit in fewer clock cycles. Row ci_cost
+stays in ``signoff/pending`` with the whole run's figure in the README.
