@@ -8,7 +8,7 @@ interstage transformer, and a parallel-series combining transformer (PSCT) sums 
 cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
 SoC builds into its own logic, and the code found is kept in the SoC's fuses.
 
-Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 95142c2, with the drawn
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 3fb912d, with the drawn
 core's merged extraction in all four core positions and the driver, bias, replica and comparator as
 schematics. The coils are the lumped coupled-inductor model of the
 PSCT and the other transformers, not an EM simulation.
@@ -78,34 +78,34 @@ Absolute maximum ratings
 The kit's model card for sg13_hv_nmos gives 3.0 V for VDS_MAX, VGS_MAX and VGD_MAX, and the stress benches
 bind every RF device to them. They drive RFIN at 10 dBm available from 50 ohm, 4 to 7 dB past every corner's
 1 dB input, and take each device group's largest terminal voltage over 20 cycles after 15 to settle. At
-ff_cold the same drive runs into four loads on the VSWR 3:1 circle. The figures are from ``signoff sim`` of
-benches stress and stress_vswr at fde087b, whose circuit is that of the last whole run.
+ff_cold the same drive runs into four loads on the VSWR 3:1 circle. The figures are from benches stress and
+stress_vswr in the last whole run.
 
 ================ ======== ======= ======= ======= ======= ========= ========
 Device group     Voltage  tt      ss_hot  ss_cold ff_cold VSWR 3:1  Rating
 ================ ======== ======= ======= ======= ======= ========= ========
-Driver input     Vds      1.26    1.07    1.09    1.50    1.54      3.0
+Driver input     Vds      1.26    1.07    1.09    1.49    1.54      3.0
 Driver input     Vgs      1.46    1.52    1.57    1.37    1.39      3.0
 Driver input     Vgd      1.20    1.26    1.38    1.14    1.18      3.0
-Driver cascode   Vds      2.51    2.27    2.68    2.78    2.84      3.0
+Driver cascode   Vds      2.51    2.26    2.68    2.77    2.81      3.0
 Driver cascode   Vgs      1.44    1.40    1.46    1.50    1.51      3.0
-Driver cascode   Vgd      1.78    1.47    1.87    2.14    2.19      3.0
-Core input       Vds      1.16    0.99    1.03    1.33    1.34      3.0
+Driver cascode   Vgd      1.78    1.47    1.86    2.13    2.17      3.0
+Core input       Vds      1.16    0.99    1.03    1.33    1.31      3.0
 Core input       Vgs      1.50    1.51    1.63    1.46    1.53      3.0
-Core input       Vgd      1.28    1.22    1.48    1.43    1.52      3.0
-Core cascode     Vds      2.13    1.94    2.16    2.30    2.65      3.0
-Core cascode     Vgs      1.59    1.44    1.56    1.70    1.83      3.0
-Core cascode     Vgd      1.54    1.30    1.50    1.79    2.15      3.0
-Driver cascode   Vdb      3.44    3.08    3.48    3.84    3.89      printed
-Core cascode     Vdb      3.24    2.89    3.14    3.57    3.94      printed
+Core input       Vgd      1.28    1.22    1.48    1.43    1.53      3.0
+Core cascode     Vds      2.14    1.92    2.16    2.33    2.83      3.0
+Core cascode     Vgs      1.58    1.44    1.56    1.70    1.83      3.0
+Core cascode     Vgd      1.54    1.30    1.50    1.82    2.32      3.0
+Driver cascode   Vdb      3.44    3.08    3.47    3.83    3.86      printed
+Core cascode     Vdb      3.24    2.87    3.14    3.59    4.12      printed
 ================ ======== ======= ======= ======= ======= ========= ========
 
 All voltages are in volts. The VSWR column is the worst of the four loads (16.7 ohm, 150 ohm and 30 +/- j40
-ohm): 150 ohm for the core cascode and 30 + j40 ohm for the driver's, whose 2.84 V is the least margin of
-any device (0.16 V). No spectral line other than the harmonics comes within 42.2 dB of the carrier under any
-load (at most -40 dBc required). Each primary's centre tap has a second-harmonic trap (7.3 pF of MIM behind
-a 0.5 nH feed line), which keeps the drains' second harmonic small, so a 3:1 mismatch at 10 dBm of drive
-leaves the core cascode 0.35 V inside its rating.
+ohm). The core cascode's 2.83 V, into 150 ohm, is the least margin of any device (0.17 V), and the driver
+cascode's 2.81 V the next. No spectral line other than the harmonics comes within 42.5 dB of the carrier
+under any load (at most -40 dBc required). Each primary's centre tap has a second-harmonic trap (7.3 pF of
+MIM behind a 0.5 nH feed line with 27 ohm across it), which keeps the drains' second harmonic small, so a
+3:1 mismatch at 10 dBm of drive leaves the core cascode inside its rating.
 
 The same card gives VDB_MAX and VSB_MAX of 1.6 V, equal to the thin-oxide card's, and every cascode drain on
 1.8 V exceeds that at rest. No other source for the hv devices' junctions is on this machine, so the
@@ -120,36 +120,36 @@ The power, S-parameter and model benches search at 27 C on their corner's proces
 production test does, and then run at the corner's temperature with that code. The trim bench searches at
 its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
 RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
-95142c2, on the chain with the drawn core extracted, except where the bench column says otherwise.
+3fb912d, on the chain with the drawn core extracted, except where the bench column says otherwise.
 
 ============================================== ========== ======== ======== ======== ======== ===============
 Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
 ============================================== ========== ======== ======== ======== ======== ===============
-Output power at 1 dB compression (dBm)         power      26.69    25.14    26.52    27.03    at least 24
-PAE at that point (%)                          power      33.2     29.2     35.5     32.9     at least 20
-Supply current at that point (mA)              power      774      644      735      808
+Output power at 1 dB compression (dBm)         power      26.64    25.03    26.44    27.12    at least 24
+PAE at that point (%)                          power      32.9     28.7     35.1     33.1     at least 20
+Supply current at that point (mA)              power      772      639      730      819
 Gain at 2.45 GHz, -20 dBm in (dB)              power      22.06    19.49    23.95    24.79
 Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.51    19.13    23.53    24.21    at least 18
 Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.56     0.36     0.61     0.59     at most 1
 Least stability factor mu, 1 to 7.5 GHz        sparam     1.036    1.047    1.045    1.026    above 1
-Gain after the die's own search (dB)           system     22.00    19.22    23.67    24.69    at least 18
+Gain after the die's own search (dB)           system     22.01    19.23    23.67    24.70    at least 18
 Quiescent supply current (mA)                  trim       254.5    252.5    252.6    260.7    at most 310, tt
 Trim code found at 27 C                        power      79       119      119      39
 Trim code found at the corner                  trim       79       115      115      38
 Codes left to the nearer end                   trim       79       115      115      38       at least 1
-Core current before the search (%)             trim       -0.49    -15.88   -15.77   +24.78   printed
+Core current before the search (%)             trim       -0.50    -15.88   -15.77   +24.77   printed
 Core current after the search (%)              trim       -0.01    -0.03    +0.21    +0.37    within 5
 Core current with the 27 C code (%)            power      +0.00    +1.73    +1.95    +0.99
 Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
-Odd-mode ring left after ten cycles            oddmode    0.396    0.230    0.441    0.429    at most 0.5
-Model's 1 dB point less the transistors' (dB)  model      -0.08    -0.15    -0.05    +0.16    within 0.5
+Odd-mode ring left after ten cycles            oddmode    0.295    0.332    0.331    0.429    at most 0.5
+Model's 1 dB point less the transistors' (dB)  model      -0.23    -0.25    -0.19    -0.18    within 0.5
 ============================================== ========== ======== ======== ======== ======== ===============
 
 The input match is about 12 dB of return loss or better across the band at tt (worst 12.4 dB, bench
 sparam at tt at b04f4af, whose input side has not changed since).
 
 Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after the search lies between
--1.12% and +2.81%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
+-2.61% and +2.47%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
 ss_cold (bench trim_iref_open). The startup bench runs pa_bias as a schematic alone.
 
 The trim logic (rtl/pa_trim.sv) passes its self-checking testbench with no failure and no unknown output
@@ -226,15 +226,15 @@ model bench (``make model-table``). A chip simulation instantiates ``pa_model`` 
 the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
 the signed envelope at RFIN.
 
-Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 95142c2:
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 3fb912d:
 
 ========== =================== =================== ===========
 Corner     Model (dBm)         Transistors (dBm)   Difference
 ========== =================== =================== ===========
-tt         26.60               26.69               -0.08 dB
-ss_hot     24.99               25.14               -0.15 dB
-ss_cold    26.47               26.52               -0.05 dB
-ff_cold    27.19               27.03               +0.16 dB
+tt         26.41               26.64               -0.23 dB
+ss_hot     24.77               25.03               -0.25 dB
+ss_cold    26.25               26.44               -0.19 dB
+ff_cold    26.94               27.12               -0.18 dB
 ========== =================== =================== ===========
 
 The fits follow the block runs within 0.05 dB rms for the driver and 0.09 dB rms for the core. The

@@ -525,7 +525,8 @@ Each feed now has 27 ohm of rppd across it (a Q near 3.3 at 2.6 GHz). The trim d
 ngspice from that run's own folder, stopped at 559 ns as before without it, and finished with 15 ohm and
 with 27 ohm, both on code 77. With the damping in place (``signoff sim`` at f00247b, drawn core, fingers
 merged as in the note on the cost of CI below, so the samples are new draws), all 20 samples at tt end
-without fail and within -2.61% and +2.47% of the target. The damping costs a little at the second harmonic
+without fail and within -2.61% and +2.47% of the target, and the whole run of 3fb912d gave the same
+figures as below. The damping costs a little at the second harmonic
 and gives the odd-mode kicks more loss:
 
 .. list-table::
@@ -810,5 +811,6 @@ sparam and stress at four corners, of stress_vswr once and of the coupling fault
 100 CPU-seconds each on this machine that is 92 CPU-minutes before any RF run, and the 34 searches that
 the rows of the specification themselves need (trim, its samples and fault, IREF open and system) already
 take 57. A cheaper search needs a circuit change: a comparator with more gain ahead of its latch, so that
-a looser tolerance keeps the codes, or a search that settles each bit in fewer clock cycles. Row ci_cost
-stays in ``signoff/pending`` with the whole run's figure in the README.
+a looser tolerance keeps the codes, or a search that settles each bit in fewer clock cycles. The whole run
+of 3fb912d (``.ci/run`` on a clean clone, 8 cores) took 199 CPU-minutes and 35.1 minutes of wall time,
+against 233 and 41.7 for that of 95142c2, and that figure stands with row ci_cost in ``signoff/pending``.

@@ -252,9 +252,10 @@ kind. Parts not built yet are named as the part that will cover the case.
        cores the suite would take about three hours, against CI's limit of 120 minutes.
      - serious
      - The RF decks' steps, the model's block runs and the odd-mode kicks are cut by measured accuracy, and
-       every command bench's time-out holds at least three times its run on the slower machine. The suite
-       still takes about twice the 60 CPU-minutes that a 2-core machine of that speed needs, because half
-       of it is trim searches whose codes move with any looser tolerance, so the cost stands unmet in
-       ``signoff/pending`` (row ci_cost).
-     - CI's wall time and each bench's CPU time in the README; the note on the trim decisions at the
-       comparator's threshold in the design notes.
+       every command bench's time-out holds at least three times its run on the slower machine, and each
+       device's edge fingers join it in the merged extraction. The suite still takes 199 CPU-minutes on
+       the machine of the last whole run, over three times the 60 that a 2-core machine of that speed
+       needs, because 55 trim searches of about 100 CPU-seconds each are its floor and their codes move
+       with any looser tolerance, so the cost stands unmet in ``signoff/pending`` (row ci_cost).
+     - CI's wall time and each bench's CPU time in the README (whole run of 3fb912d); the notes on the
+       trim decisions at the comparator's threshold and on the cost of CI in the design notes.

@@ -44,12 +44,10 @@ DRC, LVS and its own 1 dB point.
 
 ## Results
 
-All figures come from the last whole run, `.ci/run` on a clean clone of revision 95142c2 with an empty HOME.
-`signoff/pa_core.toml` ended SIGNOFF PASS, with the drawn core DRC and LVS clean. `signoff/pa.toml` ended
-SIGNOFF FAIL: every row was met at every corner and its three planted faults were caught, but mismatch
-sample 14 of the trim bench stopped with "timestep too small" at 559 ns and gave no value for rows
-iq_trimmed_mismatch and trim_no_fail_mismatch. Both rows now stand in `signoff/pending` (design notes, the
-second harmonic at the centre taps); the other 19 samples trimmed within 5%. Every bench of `signoff/pa.toml`
+All figures come from the last whole run, `.ci/run` on a clean clone of revision 3fb912d with an empty HOME.
+Both configurations ended SIGNOFF PASS: `signoff/pa_core.toml` with the drawn core DRC and LVS clean, and
+`signoff/pa.toml` with every row met at every corner and under mismatch, and its three planted faults
+caught. The crossings and CI's cost, rows of the project's own, stand unmet in `signoff/pending`. Every bench of `signoff/pa.toml`
 simulates the drawn core's merged extraction in all four core positions, with the straps, leads and source
 trunks of the drawn core as stated wire estimates in pa_top. The driver, bias, replica and comparator are
 schematics. The benches that need a trimmed die (power, S-parameters and model) search at 27 C on their
@@ -58,56 +56,58 @@ margin is the figure's distance from its limit.
 
 | Row (bench) | tt | ss_hot | ss_cold | ff_cold | Limit | Least margin |
 |---|---|---|---|---|---|---|
-| Output 1 dB point (power) | 26.69 dBm | 25.14 dBm | 26.52 dBm | 27.03 dBm | at least 24 dBm | 1.14 dB (ss_hot) |
-| PAE at the 1 dB point (power) | 33.2% | 29.2% | 35.5% | 32.9% | at least 20% | 9.2 points (ss_hot) |
-| PAE at typical, stretch (power) | 33.2% | | | | at least 30% | 3.2 points |
+| Output 1 dB point (power) | 26.64 dBm | 25.03 dBm | 26.44 dBm | 27.12 dBm | at least 24 dBm | 1.03 dB (ss_hot) |
+| PAE at the 1 dB point (power) | 32.9% | 28.7% | 35.1% | 33.1% | at least 20% | 8.7 points (ss_hot) |
+| PAE at typical, stretch (power) | 32.9% | | | | at least 30% | 2.9 points |
 | Least gain, 2.4 to 2.48 GHz (sparam) | 21.51 dB | 19.13 dB | 23.53 dB | 24.21 dB | at least 18 dB | 1.13 dB (ss_hot) |
 | Gain ripple (sparam) | 0.56 dB | 0.36 dB | 0.61 dB | 0.59 dB | at most 1 dB | 0.39 dB (ss_cold) |
 | Least mu, 1 to 7.5 GHz (sparam) | 1.036 | 1.047 | 1.045 | 1.026 | above 1 | 0.026 (ff_cold) |
-| Gain at 2.45 GHz after the die's own trim (system) | 22.00 dB | 19.22 dB | 23.67 dB | 24.69 dB | at least 18 dB | 1.22 dB (ss_hot) |
+| Gain at 2.45 GHz after the die's own trim (system) | 22.01 dB | 19.23 dB | 23.67 dB | 24.70 dB | at least 18 dB | 1.23 dB (ss_hot) |
 | Quiescent supply current (system) | 254.5 mA | | | | at most 310 mA at tt | 55.5 mA |
 | Core current after trim (trim) | -0.01% | -0.03% | +0.21% | +0.37% | within 5% | 4.63 points (ff_cold) |
-| Core current after trim, 19 of 20 mismatch samples at tt (trim; sample 14 stopped, see above) | -1.61% to +1.52% | | | | within 5% | 3.39 points |
+| Core current after trim, 20 mismatch samples at tt (trim) | -2.61% to +2.47% | | | | within 5% | 2.39 points |
 | Codes left to either end (trim) | 79 | 115 | 115 | 38 | at least 1 | 37 (ff_cold) |
-| Core current before trim (trim) | -0.49% | -15.88% | -15.77% | +24.78% | printed | |
+| Core current before trim (trim) | -0.50% | -15.88% | -15.77% | +24.77% | printed | |
 | Bias settled after the supply ramp (startup) | 0.89 us | 0.91 us | 0.92 us | 0.89 us | at most 10 us | 9.08 us (ss_cold) |
-| Model's 1 dB point less the transistors' (model) | -0.08 dB | -0.15 dB | -0.05 dB | +0.16 dB | within 0.5 dB | 0.34 dB (ff_cold) |
+| Model's 1 dB point less the transistors' (model) | -0.23 dB | -0.25 dB | -0.19 dB | -0.18 dB | within 0.5 dB | 0.25 dB (ss_hot) |
 | Trim-logic testbench failures, unknown outputs after reset (logic) | 0, 0 | | | | 0, 0 | |
 | Routing and antenna violations of the trim logic (flow) | 0 | | | | 0 | |
 | Worst slack with a 5% derate, slow and fast (flow) | 0.38 ns, 0.13 ns | | | | at least 0 | 0.13 ns (fast, hold) |
-| Ring left ten cycles after a kick (oddmode) | 0.396 | 0.230 | 0.441 | 0.429 | at most 0.5 | 0.059 (ss_cold) |
+| Ring left ten cycles after a kick (oddmode) | 0.295 | 0.332 | 0.331 | 0.429 | at most 0.5 | 0.071 (ff_cold) |
 | Search with IREF open ends with fail (trim_iref_open) | fail | | fail | | fail raised | |
-| Largest Vds, Vgs, Vgd of any RF device, 10 dBm in, 50 ohm (stress) | 2.51 V | 2.27 V | 2.68 V | 2.78 V | at most 3.0 V | 0.22 V (ff_cold, driver cascode) |
-| The same on the VSWR 3:1 circle, worst of four loads (stress_vswr) | | | | 2.84 V | at most 3.0 V | 0.16 V (30 + j40 ohm, driver cascode) |
-| Core cascode Vds on the VSWR 3:1 circle (stress_vswr) | | | | 2.65 V | at most 3.0 V | 0.35 V (150 ohm) |
-| Largest line off the harmonics on the circle (stress_vswr) | | | | -42.2 dBc | at most -40 dBc | 2.2 dB |
+| Largest Vds, Vgs, Vgd of any RF device, 10 dBm in, 50 ohm (stress) | 2.51 V | 2.26 V | 2.68 V | 2.77 V | at most 3.0 V | 0.23 V (ff_cold, driver cascode) |
+| The same on the VSWR 3:1 circle, worst of four loads (stress_vswr) | | | | 2.83 V | at most 3.0 V | 0.17 V (150 ohm, core cascode) |
+| Driver cascode Vds on the VSWR 3:1 circle (stress_vswr) | | | | 2.81 V | at most 3.0 V | 0.19 V |
+| Largest line off the harmonics on the circle (stress_vswr) | | | | -42.6 dBc | at most -40 dBc | 2.6 dB |
 
 The odd-mode rings rose at tt and ss_cold when the combiner's centre taps gained their second-harmonic
-traps (0.205 and 0.127 before): the kick that drives both drains of a core together now rings against the
-trap's feed line. Damping the feed would bring the ring down but lift the core cascode on the VSWR circle
-(design notes, the second harmonic at the centre taps).
+traps (0.205 and 0.127 before, 0.396 and 0.441 with the traps' feeds undamped): the kick that drives both
+drains of a core together rings against the trap's feed line. Each feed now has 27 ohm across it, which
+also lets every mismatch sample's search finish, and lifts the core cascode on the VSWR circle from 2.65
+to 2.83 V (design notes, the second harmonic at the centre taps).
 
 The planted faults are caught by their rows at every corner: one of the interstage's four primary to
-secondary couplings written with its sign reversed drops the least gain to 11.6 to 17.2 dB (row gain), the
+secondary couplings written with its sign reversed drops the least gain to 11.5 to 17.1 dB (row gain), the
 replica's sense resistor with seven units against eight trims the cores 12.8 to 13.2% low (row iq_trimmed),
 and the serial readout taken one bit off loses four frames in the logic testbench (row logic_bench). The
 coupling fault is the one that moves a figure of the model: at tt the model bench then fits the driver's gain
 at 0.77 where the design gives 1.94, 8.1 dB less (`signoff sim` of bench model with the patch applied, drawn
 core). The drawn core alone (`signoff/pa_core.toml`, same run) has its own 1 dB point at code 78 into 19
-ohm of 23.06 dBm at tt, 21.65 at ss_hot, 22.69 at ss_cold and 24.08 at ff_cold (row core_p1db, at least 19
+ohm of 23.05 dBm at tt, 21.65 at ss_hot, 22.68 at ss_cold and 24.06 at ff_cold (row core_p1db, at least 19
 dBm), and its planted layout fault is caught.
 
-The 1 dB point at ss_hot is 1.14 dB over the specification. It rose from 24.33 dBm when the combiner's
-centre taps gained their second-harmonic traps, which also lifted the PAE there from 25.4 to 29.2%. The
+The 1 dB point at ss_hot is 1.03 dB over the specification. It rose from 24.33 dBm when the combiner's
+centre taps gained their second-harmonic traps, which also lifted the PAE there from 25.4 to 29.2%;
+damping the traps' feeds took 0.12 dB and 0.5 points of that back. The
 power bench starts from 3, 5 and 7 dBm at every corner, and one run brackets the 1 dB point (its input lies
 between 3.2 and 6.7 dBm). Mu stays just above 1 by construction: the amplifier's reverse gain
 is near 1e-4, so mu is close to 1/|S22|, and its margin is the output network's loss.
 
 The real-number model (`model/pa_model.sv`, parameters per corner in `model/pa_model_params.txt`) is fitted
-at each corner from two block runs on the transistors, and its 1 dB point lies within 0.17 dB of the whole
+at each corner from two block runs on the transistors, and its 1 dB point lies within 0.26 dB of the whole
 chain's. Over the eight-level sweep at tt (`make sweep`, `doc/sweep.csv`, recorded at d92db9d, before the
 combiner's centre-tap traps) its gain follows the transistors' within 0.2 dB and its supply current within 7%.
-`model/pa_model_params.txt` comes from the whole run of 95142c2 (`make model-table`).
+`model/pa_model_params.txt` comes from the whole run of 3fb912d (`make model-table`).
 
 ![Sweep at tt](doc/sweep.png)
 
@@ -125,7 +125,7 @@ was taken back (`doc/design_notes.rst`, the band at the crossings).
 
 Every RF device stays inside the kit's 3.0 V for Vds, Vgs and Vgd at 10 dBm of drive at every corner, and
 at ff_cold on the VSWR 3:1 circle (benches stress and stress_vswr). A second-harmonic trap at each
-primary's centre tap holds the core cascodes there: into 150 ohm they see 2.65 V, where they saw 4.71 V
+primary's centre tap holds the core cascodes there: into 150 ohm they see 2.83 V, where they saw 4.71 V
 before. The datasheet's absolute maximum ratings give every figure.
 
 `doc/datasheet.rst` is the datasheet for the SoC team and the test floor: pins, operating conditions,
@@ -167,32 +167,36 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
 then both configurations side by side.
 
-`.ci/run` on a clean clone of 95142c2 with an empty HOME, on 8 cores with nothing else running, took
-41.7 minutes of wall time and 233 CPU-minutes (user time of the whole run). This machine is slower than the one of earlier runs: the power bench at ss_hot
-took 393 CPU-seconds here against 258 there, and the slowest machine seen took 742 on the chain as it was
-then, so every command bench's time-out holds three times its run here times 2.1. The suite adds up to
-about 220 CPU-minutes here (about 145 at the earlier machine's speed), against the 60 that CI must keep for
-a 2-core machine of the slowest speed, so that target stands unmet in `signoff/pending` (row ci_cost).
+`.ci/run` on a clean clone of 3fb912d with an empty HOME, on 8 cores with nothing else running, took
+35.1 minutes of wall time and 199 CPU-minutes (user time of the whole run). The power bench at ss_hot took
+363 CPU-seconds there (393 in the run of 95142c2, before the edge fingers were merged, and 258 on the
+earlier machine); the slowest machine seen ran 2.1 times slower than this one, so every command bench's
+time-out holds three times its run here times 2.1. Against the 60 CPU-minutes that CI must keep for a
+2-core machine of the slowest speed the suite is over three times too costly, and 55 trim searches of about
+100 CPU-seconds each are the floor of it, so that target stands unmet in `signoff/pending` (row ci_cost,
+design notes, the cost of CI against its 60 CPU-minutes).
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
 command benches print their own CPU seconds; the others are the wall time of the run.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim | 135 s | 133 s | 154 s | 164 s |
-| trim, one of the 20 mismatch samples at tt | 124 to 169 s | | | |
-| trim_iref_open | 97 s | | 94 s | |
-| system | 248 s | 247 s | 272 s | 272 s |
-| power (27 C search, then one four-level run) | 394 s CPU | 393 s CPU | 408 s CPU | 427 s CPU |
-| model (27 C search, two block runs, model, whole chain) | 536 s CPU | 523 s CPU | 541 s CPU | 567 s CPU |
-| sparam (27 C search, then S-parameters) | 161 s CPU | 148 s CPU | 151 s CPU | 223 s CPU |
-| stress (27 C search, then 10 dBm into 50 ohm) | 255 s CPU | 267 s CPU | 250 s CPU | 264 s CPU |
-| stress_vswr (27 C search, then four loads) | | | | 587 s CPU |
-| startup | 40 s | 33 s | 37 s | 33 s |
-| oddmode | 204 s | 221 s | 223 s | 228 s |
+| trim | 128 s | 124 s | 149 s | 144 s |
+| trim, one of the 20 mismatch samples at tt | 114 to 172 s | | | |
+| trim_iref_open | 57 s | | 48 s | |
+| system | 212 s | 201 s | 201 s | 257 s |
+| power (27 C search, then one four-level run) | 372 s CPU | 363 s CPU | 387 s CPU | 400 s CPU |
+| model (27 C search, two block runs, model, whole chain) | 397 s CPU | 411 s CPU | 403 s CPU | 413 s CPU |
+| sparam (27 C search, then S-parameters) | 136 s CPU | 153 s CPU | 143 s CPU | 139 s CPU |
+| stress (27 C search, then 10 dBm into 50 ohm) | 193 s CPU | 212 s CPU | 194 s CPU | 186 s CPU |
+| stress_vswr (27 C search, then four loads) | | | | 396 s CPU |
+| startup | 38 s | 31 s | 30 s | 32 s |
+| oddmode | 170 s | 162 s | 164 s | 174 s |
 | logic | under 1 s | | | |
-| flow (synthesis to routing, then two timing sessions) | about 160 s for routing | | | |
-| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 369 s in all | | | |
+| flow (synthesis to routing, then two timing sessions) | 221 s | | | |
+| faults: interstage coupling (sparam at four corners), replica sense (trim at four corners), readout (logic) | 289 s in all | | | |
+
+The 27 C search inside each command bench took 106 to 132 CPU-seconds of those figures.
 
 `make` runs the system deck at tt, which took 173 CPU-seconds on the drawn core (`signoff sim`, user and
 system time), within the 3 CPU-minutes aimed at.
