@@ -523,7 +523,10 @@ DAC's current steps can ring. The other 19 samples trimmed within 1.61% of the t
 
 Each feed now has 27 ohm of rppd across it (a Q near 3.3 at 2.6 GHz). The trim deck of sample 14, run by
 ngspice from that run's own folder, stopped at 559 ns as before without it, and finished with 15 ohm and
-with 27 ohm, both on code 77. With the damping in place (``signoff sim`` at f00247b, drawn core, fingers
+with 27 ohm, both on code 77. Each resistor is rppd 20 um wide; past the 1 dB point at ff_cold (7 dBm in,
+the power bench's deck of the whole run of 3fb912d rerun by ngspice with the centre taps saved) it carries
+5.5 mA rms and 9.7 mA at its peak, 0.28 mA per um of width against the 1.2 that the kit's process
+specification allows (section Rppd). With the damping in place (``signoff sim`` at f00247b, drawn core, fingers
 merged as in the note on the cost of CI below, so the samples are new draws), all 20 samples at tt end
 without fail and within -2.61% and +2.47% of the target, and the whole run of 3fb912d gave the same
 figures as below. The damping costs a little at the second harmonic
@@ -779,7 +782,7 @@ V), so the model bench stopped at ff_cold. The driver's gain there rises 1.1 dB 
 the plain Rapp fit, from which every start took its saturation and smoothness, has no knee to start from.
 Each start of the expanding fit now also tries the top input's linear output as saturation with a
 smoothness of 1. The same points then fit within 0.021 dB and model_p1db is -0.177 dB at ff_cold
-(``signoff sim`` of bench model). ``tests/test_rapp.tcl`` holds those seven points at full precision; the
+(``signoff sim`` of bench model at f00247b, drawn core extracted). ``tests/test_rapp.tcl`` holds those seven points at full precision; the
 fit as it was fails that test.
 
 The cost of CI against its 60 CPU-minutes
@@ -795,13 +798,13 @@ slower still ends within its 120 minutes. It does not, and three attempts show w
    but they move codes, because at several strobes the sense voltage sits within microvolts of the
    comparator's threshold. Not taken.
 3. Magic draws the edge fingers of each array with larger junctions, so ``layout/merge.tcl`` left each
-   core as 114 MOS instances where it now has 85. Edge fingers now join their device with each
-   junction area and perimeter averaged over the device, which keeps the totals and so the junction's
-   charge. The 27 C search at tt, run by ngspice from the power bench's own folder with both netlists side
-   by side, took 120.3 CPU-seconds against 140.3 (load time 116 against 133 s) and ended on the same code
-   with the same trimmed current to five digits. Every deck gains about as much, since the kit's PSP
-   model is 82% of the CPU time (ngspice's own accounting of that run). ``signoff/pa_core.toml`` still
-   passes DRC, LVS and its row on the merged netlist.
+   core as 114 MOS instances where it now has 85. Edge fingers now join their device with each junction
+   area and perimeter averaged over the device, which keeps the totals and so the junction's charge. The
+   27 C search at tt, run by ngspice from the folder of ``signoff sim`` of bench power at a8befdc (drawn
+   core extracted) with both netlists side by side, took 120.3 CPU-seconds against 140.3 (load time 116
+   against 133 s) and ended on the same code with the same trimmed current to five digits. Every deck
+   gains about as much, since the kit's PSP model is 82% of the CPU time (ngspice's own accounting of that
+   run). ``signoff/pa_core.toml`` still passes DRC, LVS and its row on the merged netlist.
 
 What is left is the trim search itself. A search is a 0.7 us transient of the whole die, and its CPU is
 the PSP model evaluated on about 550 MOS instances (660 before the merge above) at some 18,000 Newton

@@ -141,7 +141,8 @@ KS12 LS1 LS2 -0.0075
 XCCT ct vss cap_cmim w=70u l=70u
 LFEED ct feed {feed_l}
 RFEED feed vdd {feed_r}
-* 20 um wide, 1.8 um long: 27 ohm at tt, wide enough for the second-harmonic current it carries
+* 20 um wide, 1.8 um long: 27 ohm at tt. Past the 1 dB point at ff_cold it carries 5.5 mA rms (9.7 mA
+* peak), 0.28 mA per um of width against the 1.2 of the kit's process specification (section Rppd)
 XRDAMP ct vdd vss rppd w=20u l=1.8u
 .ends pa_centre_tap
 

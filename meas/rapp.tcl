@@ -140,33 +140,34 @@ proc rapp::fit_expanding {points} {
     set shapes [list [list [dict get $plain vsat] [dict get $plain p]] [list $top 1.0]]
     foreach expand {0.05 0.3 1.0 3.0} {
         foreach knee {0.3 1.0 3.0} {
-          foreach shape $shapes {
-            lassign $shape vsat_start p_start
-            set q [list [expr {log($expand)}] [expr {log($knee * $top)}] [expr {log($vsat_start)}] [expr {log($p_start)}]]
-            set error [rapp::expanding_q_error $gain $q $large]
-            set step 0.5
-            for {set round 0} {$round < 4000 && $step > 1e-5} {incr round} {
-                set improved 0
-                for {set index 0} {$index < 4} {incr index} {
-                    foreach sign {1 -1} {
-                        set trial $q
-                        lset trial $index [expr {[lindex $q $index] + $sign * $step}]
-                        if {[lindex $trial 0] < $floor} { lset trial 0 $floor }
-                        set trial_error [rapp::expanding_q_error $gain $trial $large]
-                        if {$trial_error < $error} {
-                            set q $trial
-                            set error $trial_error
-                            set improved 1
+            foreach shape $shapes {
+                lassign $shape vsat_start p_start
+                set q [list [expr {log($expand)}] [expr {log($knee * $top)}] [expr {log($vsat_start)}] \
+                    [expr {log($p_start)}]]
+                set error [rapp::expanding_q_error $gain $q $large]
+                set step 0.5
+                for {set round 0} {$round < 4000 && $step > 1e-5} {incr round} {
+                    set improved 0
+                    for {set index 0} {$index < 4} {incr index} {
+                        foreach sign {1 -1} {
+                            set trial $q
+                            lset trial $index [expr {[lindex $q $index] + $sign * $step}]
+                            if {[lindex $trial 0] < $floor} { lset trial 0 $floor }
+                            set trial_error [rapp::expanding_q_error $gain $trial $large]
+                            if {$trial_error < $error} {
+                                set q $trial
+                                set error $trial_error
+                                set improved 1
+                            }
                         }
                     }
+                    if {!$improved} { set step [expr {$step / 2.0}] }
                 }
-                if {!$improved} { set step [expr {$step / 2.0}] }
+                if {$error < $best_error} {
+                    set best_error $error
+                    set best $q
+                }
             }
-            if {$error < $best_error} {
-                set best_error $error
-                set best $q
-            }
-          }
         }
     }
     lassign $best log_expand log_vexp log_vsat log_p
