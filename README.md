@@ -175,7 +175,7 @@ time-out holds three times its run here times 2.1. Against the 60 CPU-minutes th
 2-core machine of the slowest speed the suite is over three times too costly, and 55 trim searches of about
 100 CPU-seconds each are the floor of it, so that target stands unmet in `signoff/pending` (row ci_cost,
 design notes, the cost of CI against its 60 CPU-minutes). `.ci/run` on a clean clone of 7656bd0, whose
-changes since are a comment and the layout of one loop, ended SIGNOFF PASS on both configurations with
+changes to code since 3fb912d are a comment and the layout of one loop, ended SIGNOFF PASS on both configurations with
 every figure the same, in 36.3 minutes and 200 CPU-minutes.
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
