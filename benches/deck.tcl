@@ -128,7 +128,7 @@ proc deck::code_bits {code} {
     return $line
 }
 
-# Stepped-drive run of the whole chain at a trim code, for the power and model benches, which source
+# Stepped-drive run of the whole chain at a trim code, for the power and sweep benches, which source
 # meas/power.tcl. The first guess of the three large levels, 2 dB apart, brackets the 1 dB point at every
 # corner in one run: the last whole run put it between 3.1 dBm in (ss_cold) and 6.0 dBm in (ss_hot). When it
 # falls outside, the levels move one step per run, at most three more times, so they reach 6 dB either way,

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Model bench: the model's parameters from block runs at the corner, the model over four drive levels, and
-# the whole chain on the same levels
+# The real-number model's parameters from block runs at the corner, and the model over given drive levels,
+# for the power and sweep benches
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
@@ -270,40 +270,4 @@ proc fit_model {code corner} {
     set table [file join $folder model_parameters.txt]
     write_parameters $table $corner $parameters
     return $table
-}
-
-proc main {} {
-    global frequency
-    set corner [deck::environment SIGNOFF_CORNER]
-    set folder [deck::environment SIGNOFF_DIR]
-    lassign [deck::trim_at_27] code trim
-    puts "code_27c = $code"
-    set table [fit_model $code $corner]
-
-    # the whole chain on the power bench's levels
-    lassign [deck::power_levels $code $frequency] pins chain figures runs
-    puts "level_runs = $runs"
-    foreach pin $pins index {1 2 3 4} { puts "pin_level${index}_dbm = $pin" }
-    lassign [power::p1db $chain] chain_pin chain_pout chain_gain
-    set model [model_levels $table $corner $pins]
-    lassign [power::p1db $model] model_pin model_pout model_gain
-    foreach level $model index {1 2 3 4} {
-        puts [format "model_pout_level${index}_dbm = %.3f" [lindex $level 1]]
-    }
-    foreach level $chain index {1 2 3 4} {
-        puts [format "chain_pout_level${index}_dbm = %.3f" [lindex $level 1]]
-    }
-    puts [format "gain_model_db = %.3f" $model_gain]
-    puts [format "gain_chain_db = %.3f" $chain_gain]
-    puts [format "p1db_model_dbm = %.3f" $model_pout]
-    puts [format "p1db_chain_dbm = %.3f" $chain_pout]
-    puts [format "p1db_error_db = %.3f" [expr {$model_pout - $chain_pout}]]
-    puts [format "cpu_s = %.1f" $deck::cpu_seconds]
-}
-
-if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch main message]} {
-        puts stderr "model bench: $message"
-        exit 1
-    }
 }

@@ -1,15 +1,13 @@
 #!/usr/bin/env tclsh
-# Power bench: trim at 27 C on the corner's process and supply, then the stepped-drive transient at the
-# corner's temperature with the code found
+# Power bench: trim at 27 C on the corner's process and supply, the stepped-drive transient at the corner's
+# temperature with the code found, and the real-number model fitted from block runs on the chain's own levels
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
-source [file join $here .. meas power.tcl]
-
-set frequency 2.45e9
+source [file join $here model.tcl]
 
 proc main {} {
     global frequency
+    set corner [deck::environment SIGNOFF_CORNER]
     lassign [deck::trim_at_27] code trim
     puts "code_27c = $code"
     puts "iq_27c_ma = [deck::figure $trim iq_trimmed_ma]"
@@ -31,8 +29,26 @@ proc main {} {
 
     set status [catch {power::main [list -data $data -pins $pins -frequency $frequency \
         -vdd [deck::environment SIGNOFF_VDD]]} message]
+
+    # model on the same levels
+    if {!$status} {
+        set status [catch {model_against_chain $code $corner $pins $levels} message]
+    }
     puts [format "cpu_s = %.1f" $deck::cpu_seconds]
     if {$status} { error $message }
+}
+
+proc model_against_chain {code corner pins chain} {
+    set table [fit_model $code $corner]
+    set model [model_levels $table $corner $pins]
+    lassign [power::p1db $chain] chain_pin chain_pout chain_gain
+    lassign [power::p1db $model] model_pin model_pout model_gain
+    foreach level $model index {1 2 3 4} {
+        puts [format "model_pout_level${index}_dbm = %.3f" [lindex $level 1]]
+    }
+    puts [format "model_gain_db = %.3f" $model_gain]
+    puts [format "model_p1db_dbm = %.3f" $model_pout]
+    puts [format "model_p1db_error_db = %.3f" [expr {$model_pout - $chain_pout}]]
 }
 
 if {[catch main message]} {

@@ -139,13 +139,13 @@ that now covers it. A case whose covering part is not built yet says so, and sta
      - Fixed drive levels put a 26 dBm 1 dB point above the top level at 20 dB of gain.
      - moderate
      - The levels start at 3, 5 and 7 dBm, which bracket the 1 dB point at every corner, and move one
-       2 dB step at a time, at most three times, if they do not. The model bench uses the same levels.
-     - Benches ``power`` (``level_runs``) and ``model``; ``tests/test_power.tcl``.
+       2 dB step at a time, at most three times, if they do not. The model runs on the chain's own levels.
+     - Bench ``power`` (``level_runs``); ``tests/test_power.tcl``.
    * - 17
      - The model's core block at code 78 differs from the chain's die at ff_cold (code near 38).
      - moderate
      - The model's block runs use the chain's 27 C code.
-     - Row ``model_p1db`` at every corner (bench ``model``, which prints ``code_27c``).
+     - Row ``model_p1db`` at every corner (bench ``power``, which prints ``code_27c``).
    * - 18
      - The datasheet gave VDD before VDDD, against the trim procedure.
      - moderate
