@@ -122,7 +122,16 @@ sweep: rtl model layout extraction
 	  cat $(SWEEP_OUT)/spec/sweep/tt/sweep.csv; } > doc/sweep.csv
 	$(PYTHON) doc/curves.py --sweep doc/sweep.csv --title "Sweep at tt, extracted core (make sweep)" doc/sweep.png
 
-# the model's parameter table for the radio team, from the last whole run's model bench
+# the model's parameter table for the radio team, from the last whole run's power bench
 .PHONY: model-table
 model-table:
 	tclsh model/collect_params.tcl $(BUILD)/signoff/pa/spec model/pa_model_params.txt
+
+# the trim search against the tester's capacitance on IREF, at 27 C on each corner's process (outside CI)
+IREF_PIN_OUT ?= $(BUILD)/iref_pin
+
+.PHONY: iref-pin
+iref-pin: rtl layout extraction
+	mkdir -p $(BUILD)
+	set -o pipefail; signoff sim benches/iref_pin.toml iref_pin --corner tt,ss_hot,ff_cold --samples 0 -j 3 \
+	  --out $(IREF_PIN_OUT) | tee $(IREF_PIN_OUT).log

@@ -1,4 +1,4 @@
-* comparator_block: pa_comparator at 50 MHz, inputs stepping +-2 mV and +-0.5 mV
+* comparator_block: pa_comparator at 50 MHz behind the replica's taps, inputs stepping +-2 mV and +-0.5 mV
 .options method=gear reltol=1e-4
 .param vcm=1.5
 
@@ -13,9 +13,15 @@ Rclk clks clk 50
 * pattern +2, -2, +0.5, -0.5 mV, so right answers toggle out every cycle;
 * the first cycle sets the latch and is left out of the delay
 Vinp inps 0 PWL(0 {vcm+0.002} 20n {vcm+0.002} 20.1n {vcm-0.002} 40n {vcm-0.002} 40.1n {vcm+0.0005} 60n {vcm+0.0005} 60.1n {vcm-0.0005} 80n {vcm-0.0005} 80.1n {vcm+0.002} 100n {vcm+0.002} 100.1n {vcm-0.002} 120n {vcm-0.002} 120.1n {vcm+0.0005} 140n {vcm+0.0005} 140.1n {vcm-0.0005} 160n {vcm-0.0005} 160.1n {vcm+0.002} 180n {vcm+0.002} 180.1n {vcm-0.002} 200n {vcm-0.002} 200.1n {vcm+0.0005} 220n {vcm+0.0005} 220.1n {vcm-0.0005} 240n {vcm-0.0005} 240.1n {vcm+0.002} 260n {vcm+0.002} 260.1n {vcm-0.002} 280n {vcm-0.002} 280.1n {vcm+0.0005} 300n {vcm+0.0005} 300.1n {vcm-0.0005})
-Rinp inps inp 100
+Rinp inps ninp 100
 Vinn inns 0 {vcm}
-Rinn inns inn 100
+Rinn inns ninn 100
+
+* the replica's Kelvin taps, as the comparator sees them on the die
+XRKP ninp inp 0 rppd w=4u l=15u
+XCKP inp 0 cap_cmim w=36u l=36u
+XRKN ninn inn 0 rppd w=4u l=15u
+XCKN inn 0 cap_cmim w=36u l=36u
 
 X1 inp inn clk out vdd vddd 0 pa_comparator
 Cload out 0 10f

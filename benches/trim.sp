@@ -21,7 +21,7 @@ Rload rfout 0 50
 .control
 set num_threads=1
 save i(Vsupply) v(icore) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(sen) v(cclk)
-+ v(xtop.vg1) v(xtop.vrep) v(iref)
++ v(xtop.vg1) v(xtop.vrep) v(xtop.vref)
 tran 1n 0.7u
 let icore = v(icore)
 let isupply = -i(Vsupply)
@@ -57,7 +57,7 @@ end
 * Core 1's VG and the replica's sense voltage should be flat over the last 5 ns before each strobe, the first
 * one after sense_en as well as those after a DAC step. We print the largest move over the eight bits and the
 * first check, which every search makes, and VG's largest swing between sense_en and the first strobe.
-let sense = v(iref) - v(xtop.vrep)
+let sense = v(xtop.vref) - v(xtop.vrep)
 meas tran sense_on when v(sen)=0.5 rise=1
 meas tran vg_before find v(xtop.vg1) at=$&sense_on
 let vg_drift = 0

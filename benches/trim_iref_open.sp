@@ -17,11 +17,11 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-save v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(iref) v(xtop.vrep)
+save v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(adone) v(afail) v(xtop.vref) v(xtop.vrep)
 tran 1n 0.7u
 meas tran done_v find v(adone) at=0.695u
 meas tran fail_v find v(afail) at=0.695u
-meas tran iref_v find v(iref) at=0.3u
+meas tran vref_v find v(xtop.vref) at=0.3u
 meas tran vrep_v find v(xtop.vrep) at=0.3u
 let code = 0
 let weight = 128
@@ -34,7 +34,7 @@ foreach bit t7 t6 t5 t4 t3 t2 t1 t0
 end
 let done = done_v gt 0.5
 let fail = fail_v gt 0.5
-let sense_mv = 1e3 * (iref_v - vrep_v)
+let sense_mv = 1e3 * (vref_v - vrep_v)
 echo "code = $&code"
 echo "done = $&done"
 echo "fail = $&fail"

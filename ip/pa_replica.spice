@@ -49,10 +49,14 @@ XRB7 vdd iref vss rppd w=8u l=24u ; reference unit
 XRB8 vdd iref vss rppd w=8u l=24u ; reference unit
 
 * Kelvin taps to the comparator
-* Equal taps on both sides carry only gate current, so vrep and vref read the
-* resistor ends without the drop of the 4 mA wiring.
-XRK1 ndrain vrep vss rsil w=2u l=2u ; sense tap
-XRK2 iref vref vss rsil w=2u l=2u ; sense tap
+* Each tap is about 1 kohm into 2 pF of MIM, equal on both sides. The comparator's kickback at every strobe
+* then lands on the same on-chip RC at each input, and the tester's capacitance on the IREF pin, behind its
+* tap, can no longer hold one input still while the other moves. The taps carry only gate current, so vrep
+* and vref read the resistor ends without the drop of the 4 mA wiring.
+XRK1 ndrain vrep vss rppd w=4u l=15u ; sense tap
+XRK2 iref vref vss rppd w=4u l=15u ; sense tap
+XCK1 vrep vss cap_cmim w=36u l=36u ; kickback reservoir
+XCK2 vref vss cap_cmim w=36u l=36u ; kickback reservoir
 
 Cw1 vg1 vss 50f ; wire load estimate
 Cw4 vg2 vss 50f ; wire load estimate

@@ -71,8 +71,8 @@ Rmesh4 vss4 vss {core_trunk}
 * bias and trim
 XBIAS ib1 ib2 ib3 ib4 vbd trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 sense_en
 + th0 th1 th2 th3 th4 th5 th6 th7 sense_enh vdd vddd vss pa_bias
-XREPLICA vg1 vg2 vg3 vg4 return1 return2 return3 return4 iref sense_enh vrep iref vdd vss pa_replica
-XCOMPARATOR iref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
+XREPLICA vg1 vg2 vg3 vg4 return1 return2 return3 return4 iref sense_enh vrep vref vdd vss pa_replica
+XCOMPARATOR vref vrep cmp_clk cmp_out vdd vddd vss pa_comparator
 
 * replica source returns
 * Each pair of replica cells returns to its own core's VSS pin, on band A at the foot of the diode column,
