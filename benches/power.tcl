@@ -30,25 +30,31 @@ proc main {} {
     set status [catch {power::main [list -data $data -pins $pins -frequency $frequency \
         -vdd [deck::environment SIGNOFF_VDD]]} message]
 
-    # model on the same levels
-    if {!$status} {
-        set status [catch {model_against_chain $code $corner $pins $levels} message]
+    # The model is fitted and run on the same levels even where the chain's analysis failed, so that its
+    # own figures still print, and compared with the chain only where that analysis stands.
+    set model_status [catch {model_on_levels $code $corner $pins} model_pout]
+    if {!$status && !$model_status} {
+        set status [catch {
+            lassign [power::p1db $levels] chain_pin chain_pout chain_gain
+            puts [format "model_p1db_error_db = %.3f" [expr {$model_pout - $chain_pout}]]
+        } message]
     }
     puts [format "cpu_s = %.1f" $deck::cpu_seconds]
     if {$status} { error $message }
+    if {$model_status} { error $model_pout }
 }
 
-proc model_against_chain {code corner pins chain} {
+# the model's output at each level and its 1 dB point, which it returns
+proc model_on_levels {code corner pins} {
     set table [fit_model $code $corner]
     set model [model_levels $table $corner $pins]
-    lassign [power::p1db $chain] chain_pin chain_pout chain_gain
     lassign [power::p1db $model] model_pin model_pout model_gain
     foreach level $model index {1 2 3 4} {
         puts [format "model_pout_level${index}_dbm = %.3f" [lindex $level 1]]
     }
     puts [format "model_gain_db = %.3f" $model_gain]
     puts [format "model_p1db_dbm = %.3f" $model_pout]
-    puts [format "model_p1db_error_db = %.3f" [expr {$model_pout - $chain_pout}]]
+    return $model_pout
 }
 
 if {[catch main message]} {
