@@ -57,8 +57,8 @@ and run hot or cold.
 Each bench treats the trim code as it does at a corner. The S-parameter bench searches at 27 C on the
 crossing's process, passives and supply and then works at the crossing's temperature, as a shipped die
 does. The trim and system benches search at the crossing's own temperature. The odd-mode bench runs at
-code 78. At tt the 27 C search ends on code 79, one LSB above the nominal code 78, so the untrimmed
-current that the trim bench prints at tt_hot and tt_cold is, within 0.5%, the error that a die trimmed at
+code 78. At tt the 27 C search ends on code 80, two LSB above the nominal code 78, so the untrimmed
+current that the trim bench prints at tt_hot and tt_cold is, within 1%, the error that a die trimmed at
 27 C carries there.
 
 The benches are:
@@ -113,8 +113,8 @@ Results
 -------
 
 All figures come from the drawn core's merged extraction in all four core positions, with the other blocks
-as schematics, one run of each bench at each crossing. The trim, start-up and odd-mode figures come from
-revision 94e1203. The S-parameter and system figures come from revision ae0c809, which adds the straps and
+as schematics, one run of each bench at each crossing. The trim figures come from revision aa57ed9, with
+10 pF on IREF, and the start-up and odd-mode figures from revision 94e1203. The S-parameter and system figures come from revision ae0c809, which adds the straps and
 leads of the drawn core as wire estimates in pa_top and retunes the interstage for them. The straps do not
 move the bias path. A missed row is marked "missed".
 
@@ -130,25 +130,25 @@ move the bias path. A missed row is marked "missed".
      - tt_cold
    * - iq_trimmed (trim)
      - within 5%
-     - -0.42%
-     - -0.37%
-     - +0.54%
-     - +0.02%
-     - +0.14%
+     - +0.16%
+     - +0.24%
+     - +0.52%
+     - +0.51%
+     - +0.62%
    * - trim_range (trim)
      - at least 1 LSB
-     - 43
-     - 43
+     - 44
+     - 44
      - 103
-     - 75
-     - 77
+     - 76
+     - 78
    * - iq_untrimmed (trim)
      - printed
-     - +17.3%
-     - +7.3%
-     - -10.7%
-     - -3.3%
-     - -0.36%
+     - +20.5%
+     - +21.4%
+     - -10.3%
+     - +1.5%
+     - +0.62%
    * - startup (startup)
      - at most 10 us
      - 0.91 us
@@ -200,8 +200,8 @@ move the bias path. A missed row is marked "missed".
      - 79
 
 The trim path works at every crossing. The search ends inside the range with the summed core current
-within 0.6% of its target, and the bias starts within 1 us. Fast transistors hot at low supply come out
-17% above target before trim, and slow transistors with fast passives 7% above.
+within 0.7% of its target, and the bias starts within 1 us. Fast transistors hot at low supply come out
+20% above target before trim, and slow transistors with fast passives 21% above.
 
 The small-signal chain misses its band at the three crossings that put the passives against the
 transistors or the supply against the temperature. Each gate tank holds a MIM share so that it stays tuned
@@ -223,11 +223,16 @@ oddmode) the fast crossings leave 0.358 (ff_hot_low) and 0.147 (ff_cold_wcs) aft
 Runs
 ----
 
-The trim, start-up and odd-mode figures were made with::
+The start-up and odd-mode figures were made with::
 
     make crossings CROSSINGS_OUT=/tmp/crossings
 
-on revision 94e1203, and the S-parameter and system figures with::
+on revision 94e1203, the trim figures with::
+
+    make crossings CROSSINGS_OUT=/tmp/cross_trim CROSSINGS_BENCHES=trim
+
+on revision aa57ed9 (five runs in about 7 minutes, two at a time), and the S-parameter and system figures
+with::
 
     make crossings CROSSINGS_OUT=/tmp/crossings2 CROSSINGS_BENCHES="sparam system"
 

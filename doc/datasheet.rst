@@ -8,7 +8,7 @@ interstage transformer, and a parallel-series combining transformer (PSCT) sums 
 cores' quiescent current is trimmed once per die at 27 C by the trim logic (``rtl/pa_trim.sv``), which the
 SoC builds into its own logic, and the code found is kept in the SoC's fuses.
 
-Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision 3fb912d, with the drawn
+Figures below come from the last whole run, ``.ci/run`` on a clean clone of revision aa57ed9, with the drawn
 core's merged extraction in all four core positions and the driver, bias, replica and comparator as
 schematics. The coils are the lumped coupled-inductor model of the
 PSCT and the other transformers, not an EM simulation.
@@ -64,9 +64,15 @@ VDDD                                1.08 to 1.32 V
 Junction temperature                -40 to 85 C
 Band                                2.40 to 2.48 GHz
 Source and load                     50 ohm
-IREF during the search              4 mA sunk, at 27 C
+IREF during the search              4 mA sunk, at 27 C, up to 300 pF at the pin
 Trim clock                          100 MHz
 =================================== =================================================
+
+The search gives the same result with 0 to 300 pF from IREF to ground, which a tester's channel, cable
+and probe put there: the 27 C search on the tt, ss and ff process ends on the same code across that range,
+with the core current within 0.001 points (``make iref-pin`` at aa57ed9, drawn core extracted). With
+1000 pF the search at ss ended one code low with fail raised, because the pin then follows the die's VDD
+with a time constant near 100 ns.
 
 The specification's corners are typical (tt, 1.8 V, 27 C), slow and hot (ss_hot, 1.71 V, 85 C), slow and
 cold (ss_cold, 1.71 V, -40 C) and fast and cold (ff_cold, 1.89 V, -40 C), with the passives' typical values.
@@ -84,20 +90,20 @@ stress_vswr in the last whole run.
 ================ ======== ======= ======= ======= ======= ========= ========
 Device group     Voltage  tt      ss_hot  ss_cold ff_cold VSWR 3:1  Rating
 ================ ======== ======= ======= ======= ======= ========= ========
-Driver input     Vds      1.26    1.07    1.09    1.49    1.54      3.0
-Driver input     Vgs      1.46    1.52    1.57    1.37    1.39      3.0
+Driver input     Vds      1.26    1.06    1.09    1.49    1.54      3.0
+Driver input     Vgs      1.46    1.52    1.57    1.38    1.39      3.0
 Driver input     Vgd      1.20    1.26    1.38    1.14    1.18      3.0
 Driver cascode   Vds      2.51    2.26    2.68    2.77    2.81      3.0
 Driver cascode   Vgs      1.44    1.40    1.46    1.50    1.51      3.0
 Driver cascode   Vgd      1.78    1.47    1.86    2.13    2.17      3.0
-Core input       Vds      1.16    0.99    1.03    1.33    1.31      3.0
+Core input       Vds      1.16    0.99    1.03    1.32    1.31      3.0
 Core input       Vgs      1.50    1.51    1.63    1.46    1.53      3.0
 Core input       Vgd      1.28    1.22    1.48    1.43    1.53      3.0
-Core cascode     Vds      2.14    1.92    2.16    2.33    2.83      3.0
-Core cascode     Vgs      1.58    1.44    1.56    1.70    1.83      3.0
+Core cascode     Vds      2.13    1.92    2.16    2.33    2.83      3.0
+Core cascode     Vgs      1.58    1.44    1.55    1.70    1.83      3.0
 Core cascode     Vgd      1.54    1.30    1.50    1.82    2.32      3.0
-Driver cascode   Vdb      3.44    3.08    3.47    3.83    3.86      printed
-Core cascode     Vdb      3.24    2.87    3.14    3.59    4.12      printed
+Driver cascode   Vdb      3.44    3.08    3.48    3.83    3.86      printed
+Core cascode     Vdb      3.24    2.88    3.14    3.59    4.12      printed
 ================ ======== ======= ======= ======= ======= ========= ========
 
 All voltages are in volts. The VSWR column is the worst of the four loads (16.7 ohm, 150 ohm and 30 +/- j40
@@ -116,40 +122,41 @@ VGB_MAX of 3.0 V.
 Electrical characteristics
 ==========================
 
-The power, S-parameter and model benches search at 27 C on their corner's process and supply first, as the
-production test does, and then run at the corner's temperature with that code. The trim bench searches at
-its own corner. Power figures come from a stepped drive of four levels (-20, 3, 5 and 7 dBm available at
-RFIN), each run for 15 cycles to settle and 25 measured cycles. All figures are from the whole run of
-3fb912d, on the chain with the drawn core extracted, except where the bench column says otherwise.
+The power and S-parameter benches search at 27 C on their corner's process and supply first, as the production
+test does, and then run at the corner's temperature with that code. The trim bench searches at its own corner.
+Every search sees the tester's 4 mA source with 100 kohm and 10 pF on IREF. Power figures come from a stepped
+drive of four levels (-20, 3, 5 and 7 dBm available at RFIN), each run for 15 cycles to settle and 25 measured
+cycles. All figures are from the whole run of aa57ed9, on the chain with the drawn core extracted, except
+where the bench column says otherwise.
 
 ============================================== ========== ======== ======== ======== ======== ===============
 Parameter                                      Bench      tt       ss_hot   ss_cold  ff_cold  Limit
 ============================================== ========== ======== ======== ======== ======== ===============
-Output power at 1 dB compression (dBm)         power      26.64    25.03    26.44    27.12    at least 24
-PAE at that point (%)                          power      32.9     28.7     35.1     33.1     at least 20
-Supply current at that point (mA)              power      772      639      730      819
-Gain at 2.45 GHz, -20 dBm in (dB)              power      22.06    19.49    23.95    24.79
-Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.51    19.13    23.53    24.21    at least 18
-Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.56     0.36     0.61     0.59     at most 1
+Output power at 1 dB compression (dBm)         power      26.62    24.98    26.42    27.08    at least 24
+PAE at that point (%)                          power      32.9     28.6     35.1     33.1     at least 20
+Supply current at that point (mA)              power      769      636      728      814
+Gain at 2.45 GHz, -20 dBm in (dB)              power      22.12    19.54    24.00    24.86
+Least gain, 2.40 to 2.48 GHz (dB)              sparam     21.58    19.19    23.57    24.29    at least 18
+Gain ripple, 2.40 to 2.48 GHz (dB)             sparam     0.55     0.36     0.61     0.59     at most 1
 Least stability factor mu, 1 to 7.5 GHz        sparam     1.036    1.047    1.045    1.026    above 1
-Gain after the die's own search (dB)           system     22.01    19.23    23.67    24.70    at least 18
-Quiescent supply current (mA)                  trim       254.5    252.5    252.6    260.7    at most 310, tt
-Trim code found at 27 C                        power      79       119      119      39
-Trim code found at the corner                  trim       79       115      115      38
-Codes left to the nearer end                   trim       79       115      115      38       at least 1
+Gain after the die's own search (dB)           system     22.09    19.29    23.73    24.70    at least 18
+Quiescent supply current (mA)                  trim       257.1    253.9    253.9    260.7    at most 310, tt
+Trim code found at 27 C                        power      80       120      120      40
+Trim code found at the corner                  trim       80       116      116      38
+Codes left to the nearer end                   trim       80       116      116      38       at least 1
 Core current before the search (%)             trim       -0.50    -15.88   -15.77   +24.77   printed
-Core current after the search (%)              trim       -0.01    -0.03    +0.21    +0.37    within 5
-Core current with the 27 C code (%)            power      +0.00    +1.73    +1.95    +0.99
+Core current after the search (%)              trim       +0.49    +0.40    +0.64    +0.37    within 5
+Core current with the 27 C code (%)            power      +0.50    +2.16    +2.38    +1.60
 Bias settled after power-up (us)               startup    0.89     0.91     0.92     0.89     at most 10
 Odd-mode ring left after ten cycles            oddmode    0.295    0.332    0.331    0.429    at most 0.5
-Model's 1 dB point less the transistors' (dB)  model      -0.23    -0.25    -0.19    -0.18    within 0.5
+Model's 1 dB point less the transistors' (dB)  power      -0.22    -0.24    -0.18    -0.12    within 0.5
 ============================================== ========== ======== ======== ======== ======== ===============
 
 The input match is about 12 dB of return loss or better across the band at tt (worst 12.4 dB, bench
 sparam at tt at b04f4af, whose input side has not changed since).
 
-Under mismatch (20 fixed-seed samples at tt, bench trim) the core current after the search lies between
--2.61% and +2.47%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
+Under mismatch (20 fixed-seed samples at tt, bench trim, 10 pF on IREF) the core current after the search
+lies between -2.61% and +2.96%, and no search ends with fail. With the IREF pin open the search ends with fail at tt and
 ss_cold (bench trim_iref_open). The startup bench runs pa_bias as a schematic alone.
 
 The trim logic (rtl/pa_trim.sv) passes its self-checking testbench with no failure and no unknown output
@@ -218,23 +225,23 @@ current for the radio's chip simulations (``model/README.md`` has its ports, equ
 parameters come from block runs on the transistors at each corner: the driver into the interstage with the
 cores' gates as their small-signal load, and one extracted core driven through its interstage transformer
 into its share of the combiner, at the code that the chain's own search finds at 27 C. The combiner's
-efficiency and each core's load come from the coupled-inductor analysis. Bench model checks the model's
-1 dB point against the whole chain's at every corner.
+efficiency and each core's load come from the coupled-inductor analysis. Bench power fits the model and
+checks its 1 dB point against the whole chain's at every corner, on the chain's own four levels.
 
 The parameters of each corner are in ``model/pa_model_params.txt``, gathered from the last whole run's
-model bench (``make model-table``). A chip simulation instantiates ``pa_model`` with the table's path and
+power bench (``make model-table``). A chip simulation instantiates ``pa_model`` with the table's path and
 the corner's name, or gives them as ``+pa_model_params`` and ``+pa_model_corner``, and drives ``vin`` with
 the signed envelope at RFIN.
 
-Its 1 dB point against the whole chain's, on the same four levels, from the whole run of 3fb912d:
+Its 1 dB point against the whole chain's, on the same four levels, from the whole run of aa57ed9:
 
 ========== =================== =================== ===========
 Corner     Model (dBm)         Transistors (dBm)   Difference
 ========== =================== =================== ===========
-tt         26.41               26.64               -0.23 dB
-ss_hot     24.77               25.03               -0.25 dB
-ss_cold    26.25               26.44               -0.19 dB
-ff_cold    26.94               27.12               -0.18 dB
+tt         26.40               26.62               -0.22 dB
+ss_hot     24.74               24.98               -0.24 dB
+ss_cold    26.24               26.42               -0.18 dB
+ff_cold    26.96               27.08               -0.12 dB
 ========== =================== =================== ===========
 
 The fits follow the block runs within 0.05 dB rms for the driver and 0.09 dB rms for the core. The

@@ -817,3 +817,69 @@ take 57. A cheaper search needs a circuit change: a comparator with more gain ah
 a looser tolerance keeps the codes, or a search that settles each bit in fewer clock cycles. The whole run
 of 3fb912d (``.ci/run`` on a clean clone, 8 cores) took 199 CPU-minutes and 35.1 minutes of wall time,
 against 233 and 41.7 for that of 95142c2, and that figure stands with row ci_cost in ``signoff/pending``.
+
+The model's agreement then moved into the power bench, which fits the model from its block runs and runs
+it on the chain's own four levels, so the model bench's four 27 C searches and four chain runs are gone and
+51 searches remain. The whole run of aa57ed9 took 78 CPU-minutes and 15.5 minutes on a machine that ran
+the same decks about 2.4 times faster than the one of 3fb912d, which puts it near 190 there, still about
+three times the 60.
+
+The comparator's kickback against the tester's IREF capacitance
+----------------------------------------------------------------
+
+A tester reaches IREF through its channel, cable, probe and pad, so the pin carries several to tens of pF.
+With 10 pF from the pin to ground the search ended low at every corner. pa_top tied the comparator's
+reference input, and the replica's reference tap with it, straight to the pin, while the other input
+sat behind the replica's sense node. The StrongARM pair draws gate charge from both inputs at every
+strobe. The pin's capacitance held the reference input still while the sense input moved, and that read
+as about 20 mV of offset against the 0.39 V sense drop, so the search stopped 7 to 13 codes low. The
+trim benches had modelled the tester as an ideal 4 mA source with 100 kohm and no capacitance, so both
+inputs saw the same impedance and the kick cancelled.
+
+Each Kelvin tap in pa_replica is now about 1 kohm of rppd into 2 pF of MIM, and the comparator reads
+vref and vrep from the two taps. The kick now lands on the same on-chip RC at each input, and the pin's
+capacitance sits behind its tap. A bench of the comparator alone between two 98.6 ohm sense resistors,
+clocked as the search clocks it and not kept, set the size. Between 1 fF and 100 pF on the pin the trip
+point moved by 200 uA of replica current with the pin on the input, 9 to 12 uA with taps of 1 kohm and
+1 pF or 500 ohm and 2 pF, and 3 to 5 uA with 1 kohm and 2 pF or 2 kohm and 1 pF. One LSB is 20 uA. The
+tester's source in ``benches/die_search.spice`` now carries 10 pF, so every search of the project sees it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pin bare, taps shorted (whole run of 3fb912d)
+     - 10 pF, taps shorted
+     - 10 pF, 1 kohm and 2 pF taps
+   * - tt
+     - 79, -0.01%
+     - 69, -4.96%
+     - 80, +0.49%
+   * - ss_hot
+     - 115, -0.03%
+     - 108, -3.04%
+     - 116, +0.40%
+   * - ss_cold
+     - 115, +0.21%
+     - 108, -2.82%
+     - 116, +0.64%
+   * - ff_cold
+     - 38, +0.37%
+     - 25, -7.62%
+     - 38, +0.37%
+
+Each cell gives the code found at the corner and the summed core current against its target (``signoff
+sim`` of bench trim at 083f39f with the 10 pF added, and at aa57ed9, drawn core extracted). The 20 mismatch samples at tt
+now lie between -2.61% and +2.96%, none with fail. ``make iref-pin`` runs the 27 C search on the tt, ss
+and ff process with 0 to 1000 pF on the pin. Up to 300 pF each ends on the same code (80, 120 and 40)
+with the current within 0.001 points. At 1000 pF the ss search ended on 119 with fail raised. The pin then
+follows the die's VDD through its 97 ohm sense resistor with a time constant near 100 ns, while the
+replica side follows within a few ns, and VDD moves by up to 0.7 mV with each DAC step. That shifted the
+deciding strobe by 0.26 mV, where it sat within 0.1 mV of the threshold.
+
+The taps cost some settling. The largest move of the sense voltage over the 5 ns before a strobe rose from
+0.13 to 1.26 mV at tt and from 1.89 to 6.49 mV at ss_hot. Those largest moves come after the large early
+steps, far from the threshold. At the strobes that decide within 1 mV of it, about 0.6 mV of the step is
+still to come at ss_hot, with the sign it already has (that run's deck at ss_hot, rerun with the sense
+voltage printed at each strobe), so at worst a decision within a third of an LSB of
+the threshold flips and the result moves by one LSB.

@@ -251,11 +251,16 @@ kind. Parts not built yet are named as the part that will cover the case.
        the model bench at ss_cold had not finished within their 20-minute time-outs. At that speed on 2
        cores the suite would take about three hours, against CI's limit of 120 minutes.
      - serious
-     - The RF decks' steps, the model's block runs and the odd-mode kicks are cut by measured accuracy, and
-       every command bench's time-out holds at least three times its run on the slower machine, and each
-       device's edge fingers join it in the merged extraction. The suite still takes 199 CPU-minutes on
-       the machine of the last whole run, over three times the 60 that a 2-core machine of that speed
-       needs, because 55 trim searches of about 100 CPU-seconds each are its floor and their codes move
-       with any looser tolerance, so the cost stands unmet in ``signoff/pending`` (row ci_cost).
-     - CI's wall time and each bench's CPU time in the README (whole run of 3fb912d); the notes on the
+     - The RF decks' steps, the model's block runs and the odd-mode kicks are cut by measured accuracy,
+       every command bench's time-out holds at least three times its run on the slower machine, each
+       device's edge fingers join it in the merged extraction, and the power bench now also checks the
+       model. The suite still takes about three times the CPU that a 2-core machine of the slower speed
+       can give, because 51 trim searches are its floor and their codes move with any looser tolerance,
+       so the cost stands unmet in ``signoff/pending`` (row ci_cost).
+     - CI's wall time and each bench's CPU time in the README (whole run of aa57ed9); the notes on the
        trim decisions at the comparator's threshold and on the cost of CI in the design notes.
+   * - 30
+     - 10 pF on IREF met the comparator's kickback at one input only, and the search ended up to 7.6% low.
+     - serious
+     - Both inputs read Kelvin taps of 1 kohm into 2 pF.
+     - Bench ``trim`` with 10 pF at every corner and sample; ``make iref-pin``.
