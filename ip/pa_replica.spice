@@ -49,9 +49,9 @@ XRB7 vdd iref vss rppd w=8u l=24u ; reference unit
 XRB8 vdd iref vss rppd w=8u l=24u ; reference unit
 
 * Kelvin taps to the comparator
-* Each tap is about 1 kohm into 2 pF of MIM, equal on both sides. The comparator's kickback at every strobe
-* then lands on the same on-chip RC at each input, and the tester's capacitance on the IREF pin, behind its
-* tap, can no longer hold one input still while the other moves. The taps carry only gate current, so vrep
+* Each tap is about 1 kohm into 2 pF of MIM, equal on both sides, so the comparator's kickback at every
+* strobe lands on the same on-chip RC at each input. The tester's capacitance on the IREF pin sits behind its
+* tap, where it cannot hold one input still while the other moves. The taps carry only gate current, so vrep
 * and vref read the resistor ends without the drop of the 4 mA wiring.
 XRK1 ndrain vrep vss rppd w=4u l=15u ; sense tap
 XRK2 iref vref vss rppd w=4u l=15u ; sense tap

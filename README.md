@@ -179,16 +179,19 @@ real-number model's known answers and refused parameter tables (`tests/model/`).
 `.ci/run` installs what it uses, prints `signoff/pending` and runs `make test`, which runs the unit tests and
 then both configurations side by side.
 
-`.ci/run` on a clean clone of aa57ed9 with an empty HOME, on 8 cores with nothing else running, took
-15.5 minutes of wall time and 78 CPU-minutes (user time of the whole run). This machine ran the same decks
-about 2.4 times faster than the one of the run of 3fb912d (35.1 minutes and 199 CPU-minutes there): bench
-trim at tt took 53 s against 128, and stress at ss_hot 92 CPU-seconds against 212. The model's agreement
-is now printed by the power bench, which fits the model from its block runs on the chain's own levels, so
-the separate model bench and its four searches and chain runs are gone. The slowest machine seen runs
-about 5 times slower than this one, and every command bench's time-out holds three times its run here
-times 5. Against the 60 CPU-minutes that CI must keep on the machine of 3fb912d, about 25 on this one,
-the suite is still about three times too costly, and 51 trim searches are the floor of it, so that target
-stands unmet in `signoff/pending` (row ci_cost, design notes, the cost of CI against its 60 CPU-minutes).
+`.ci/run` on a clean clone of aa57ed9 with an empty HOME, on 8 cores with nothing else running, took 15.5
+minutes of wall time and 78 CPU-minutes (user time of the whole run). This machine ran the same decks about
+2.4 times faster than the one of the run of 3fb912d (35.1 minutes and 199 CPU-minutes there): bench trim at tt
+took 53 s against 128, and stress at ss_hot 92 CPU-seconds against 212. The model's agreement is now printed
+by the power bench, which fits the model from its block runs on the chain's own levels, so the separate model
+bench and its four searches and chain runs are gone. The slowest machine seen runs about 5 times slower than
+this one, and every command bench's time-out holds three times its run here times 5. Against the 60
+CPU-minutes that CI must keep on the machine of 3fb912d, about 25 on this one, the suite is still about three
+times too costly, and 51 trim searches are the floor of it, so that target stands unmet in `signoff/pending`
+(row ci_cost, design notes, the cost of CI against its 60 CPU-minutes). `.ci/run` on a clean clone of dbfed7a,
+whose one change to code since aa57ed9 lets the power bench fit the model where the chain's analysis fails,
+ended SIGNOFF PASS on both configurations with every figure the same, in 15.5 minutes and 78 CPU-minutes. The
+replica's tap comment is reworded after it.
 
 Time of each run in that CI run, single-threaded ngspice, with up to 8 runs sharing the 8 cores. The
 command benches print their own CPU seconds; the others are the wall time of the run.
